@@ -1,0 +1,48 @@
+# hesfir build and checks
+
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB_TT := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+CTRL_PORTS := clk frame rst_n ten tsel test cap1 cap2 cap4 rden2 rden4 pre1_n pre2_n pre4_n rd add_pre_n add_inen add_rden add_rd tout_sel
+DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
+
+export TMPDIR := /tmp
+
+.PHONY: all setup demo ctrl benches test clean
+
+all: ctrl benches
+
+setup:
+	python3 -m pip install --quiet -r requirements.txt
+	$(MAKE) all
+
+# the whole filter at typical: impulses of 0 to 40 ns, output widths and tap gains
+demo: all
+	signoff sim signoff/hesfir.toml gain --corner tt
+
+benches:
+	python3 scripts/make_benches.py
+	git diff --exit-code -- benches/ || { echo "committed decks differ from scripts/make_benches.py" >&2; exit 1; }
+
+test: ctrl
+	python3 -m pytest -q tests/
+	python3 tests/ctrl/ctrlsim.py
+
+ctrl: build/ctrl/hesfir_ctrl.spice
+
+build/ctrl/hesfir_ctrl.json: rtl/hesfir_ctrl.sv Makefile
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(LIB_TT); read_slang rtl/hesfir_ctrl.sv; synth -top hesfir_ctrl -flatten; \
+	  dfflibmap -liberty $(LIB_TT) $(addprefix -dont_use ,$(DONT_USE)); \
+	  abc -liberty $(LIB_TT) $(addprefix -dont_use ,$(DONT_USE)); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; check -assert; stat -liberty $(LIB_TT); \
+	  write_verilog -noattr $(@D)/hesfir_ctrl.v; write_json $@"
+
+build/ctrl/hesfir_ctrl.spice: build/ctrl/hesfir_ctrl.json scripts/spice_netlist.py
+	python3 scripts/spice_netlist.py $< $(HD_SPICE) $(LIB_TT) --top hesfir_ctrl --ports "$(CTRL_PORTS)" > $@.tmp
+	mv $@.tmp $@
+
+clean:
+	rm -rf build

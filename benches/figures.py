@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Figures of the whole-filter benches, from the output widths that each deck prints."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sequences  # noqa: E402
+
+NOMINAL = (0.21, 0.28, 0.28, 0.21)
+WIDTH = re.compile(r"(?m)^\s*(y|t|tout)(\d+)\s*=\s*(\S+)")
+
+
+class MissingWidth(Exception):
+    pass
+
+
+def read_widths(text):
+    """{('y', 5): seconds, ...} from lines 'y5 = 2.1e-08'; a failed or garbled measure is refused."""
+    widths = {}
+    for kind, period, value in WIDTH.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise MissingWidth(f"{kind}{period} = {value} is not a number") from None
+        if not math.isfinite(number):
+            raise MissingWidth(f"{kind}{period} is not finite")
+        widths[kind, int(period)] = number * 1e9
+    return widths
+
+
+def need(widths, kind, period):
+    if (kind, period) not in widths:
+        raise MissingWidth(f"{kind}{period} was not measured")
+    return widths[kind, period]
+
+
+def slope(xs, ys):
+    """Least-squares slope and intercept of ys against xs."""
+    fit = np.polyfit(np.asarray(xs, float), np.asarray(ys, float), 1)
+    return fit[0], fit[1]
+
+
+def gain(widths, bench=sequences.GAIN):
+    figures = {}
+    for k in range(4):
+        ys = [need(widths, "y", start + k) for start in bench.impulse_periods]
+        figures[f"b{k}"], _ = slope(bench.impulse_widths, ys)
+        # intercept of the nonzero impulses against the zero-input width of the same registers
+        _, intercept = slope(bench.impulse_widths[1:], ys[1:])
+        figures[f"offset{k}_ns"] = intercept - ys[0]
+    return figures
+
+
+def step(widths, bench=sequences.STEP):
+    zero = np.mean([need(widths, "y", p) for p in bench.zero_periods])
+    return {f"y{k}_ns": need(widths, "y", bench.step_period + k) - zero for k in range(4)} | {"zero_ns": zero}
+
+
+def dcgain(widths, bench=sequences.DCGAIN):
+    zero = np.mean([need(widths, "y", p) for p in bench.zero_periods])
+    high = np.mean([need(widths, "y", p) for p in bench.high_periods])
+    return {"gain": (high - zero) / bench.high_width, "zero_ns": zero}
+
+
+def sine_fit(periods, ys, frequency, period_s):
+    """Mean and amplitude of ys fitted with a sine at the known frequency."""
+    phase = 2 * math.pi * frequency * period_s * np.asarray(periods, float)
+    basis = np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(ys, float), rcond=None)
+    return coefficients[0], math.hypot(coefficients[1], coefficients[2])
+
+
+def notchtr(widths, bench=sequences.NOTCH):
+    zero = np.mean([need(widths, "y", p) for p in bench.zero_periods])
+    ys = [need(widths, "y", p) for p in bench.fit_periods]
+    mean, amplitude = sine_fit(bench.fit_periods, ys, bench.frequency, sequences.PERIOD)
+    dc = (mean - zero) / bench.mean_width
+    if dc <= 0 or amplitude <= 0:
+        raise MissingWidth(f"no usable response: dc gain {dc}, amplitude {amplitude}")
+    return {"atten_db": 20 * math.log10(dc / (amplitude / bench.amplitude)), "dc_gain": dc,
+            "ripple_ns": amplitude}
+
+
+def tout(widths, bench=sequences.TOUT):
+    errors = [abs(need(widths, "tout", p) - need(widths, "t", p)) for p in bench.measured_periods]
+    return {"err_ns": max(errors)}
+
+
+def mm(widths, bench=sequences.MM):
+    figures = {}
+    for k in range(4):
+        b = (need(widths, "y", bench.impulse_period + k) - need(widths, "y", bench.impulse_period + 4 + k)) / bench.impulse_width
+        figures[f"b{k}"] = b
+        figures[f"b{k}_err_pct"] = 100 * (b - NOMINAL[k]) / NOMINAL[k]
+    for name, periods in (("pattern0_ps", bench.zero_pattern_periods), ("pattern40_ps", bench.high_pattern_periods)):
+        if not periods:
+            continue
+        ys = np.array([need(widths, "y", p) for p in periods])
+        figures[name] = 1000 * float(np.sqrt(np.mean((ys - ys.mean()) ** 2)))
+    return figures
+
+
+BENCHES = {"gain": gain, "step": step, "dcgain": dcgain, "notchtr": notchtr, "tout": tout, "mm": mm}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: figures.py {'|'.join(BENCHES)}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    text = Path(folder, "run.log").read_text()
+    try:
+        figures = BENCHES[sys.argv[1]](read_widths(text))
+    except MissingWidth as error:
+        raise SystemExit(f"figures: {error}") from None
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

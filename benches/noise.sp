@@ -1,0 +1,176 @@
+noise: pulse-width noise of a tap register and the adder at 40 ns input, from .noise
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+
+* reference current and bias
+iref vdd iref 10u
+rref vdd iref 10Meg
+xbias vdd 0 iref vbn vbc hesfir_bias
+xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
+
+* VCTL shunt
+* Raised to 1 F for the second pair of comparator runs, it shorts the replica loop's noise
+* on VCTL and leaves the operating point alone, so those runs give each comparator's own noise.
+cquiet vctl 0 1e-18
+
+* static control levels
+vhigh high_drive 0 {vdd}
+rhigh high_drive high 500
+vlow low_drive 0 0
+rlow low_drive low 500
+
+* tap registers
+* xtrr reads out, xtrc captures with three units, xtrw with four. Ports after VCTL are
+* IN CAP RDEN RD PRE_N W4 OUT.
+xtrr vdd 0 vbn vbc vctl low low high high high low trr_out hesfir_tr
+xtrc vdd 0 vbn vbc vctl high high low low high low trc_out hesfir_tr
+xtrw vdd 0 vbn vbc vctl high high low low high high trw_out hesfir_tr
+xorr trr_out 0 0 0 0 0 vdd vdd trr_or sky130_fd_sc_hd__or4_1
+xorc trc_out 0 0 0 0 0 vdd vdd trc_or sky130_fd_sc_hd__or4_1
+xorw trw_out 0 0 0 0 0 vdd vdd trw_or sky130_fd_sc_hd__or4_1
+ctrr trr_out 0 20f
+ctrc trc_out 0 20f
+ctrw trw_out 0 20f
+
+* adders
+* xadr reads out, xadi steers input branch 0 onto the plate. Ports after VCTL are
+* T0 T1 T2 T3 INEN RDEN RD PRE_N OUT.
+xadr vdd 0 vbn vbc vctl low low low low low high high high adr_out hesfir_add
+xadi vdd 0 vbn vbc vctl high low low low high low low high adi_out hesfir_add
+cadr adr_out 0 100f
+cadi adi_out 0 100f
+
+* plates held, branch noise read as current
+* A held plate takes the whole noise current of its branch, which is the current that charges
+* the plate during a ramp, because the branch's output resistance is far above the plate's
+* reactance over the band that matters. Each CCVS turns that current into volts at 1 V/A, so
+* its output noise density in V/sqrt(Hz) is S_I^0.5 in A/sqrt(Hz).
+* The readout plates sit 50 mV above VDD/2 to keep the comparator untripped and the branch
+* steered onto the plate.
+vtrr xtrr.pl 0 dc {vdd/2+0.05} ac 1
+vtrc xtrc.pl 0 dc {vdd/2} ac 1
+vtrw xtrw.pl 0 dc {vdd/2} ac 1
+vadr xadr.plate 0 dc {vdd/2+0.05} ac 1
+vadi xadi.plate 0 dc {vdd/2} ac 1
+htrr trr_i 0 vtrr 1
+htrc trc_i 0 vtrc 1
+htrw trw_i 0 vtrw 1
+hadr adr_i 0 vadr 1
+hadi adi_i 0 vadi 1
+
+* trip latches pinned untripped
+* The latch is bistable with the plate held, and the operating point often needs gmin stepping,
+* which drops nodesets. 100 ohm to VSS leaves only the untripped state, in which the latch
+* output sits at VSS already and the resistor carries no current.
+rtrr_trip xtrr.trip 0 100
+radr_trip xadr.q 0 100
+
+.control
+set num_threads=1
+
+* charge noise of a branch on for time t
+* A current of one-sided density S_I(f) integrated for t leaves a charge of variance
+* integral S_I(f) (sin(pi f t)/(pi f))^2 df, and S_I t/2 for white noise (Parseval over
+* both sides of a window of length t). Above 4.25/t the sine squared takes its mean of 1/2,
+* because the log grid cannot follow its ripple.
+define weight(f, t) (f lt 4.25/t)*(sin(pi*f*t)/(pi*f))^2 + (f ge 4.25/t)*0.5/(pi*f)^2
+* integral on the 200-a-decade grid, trapezoids in log f
+define logint(y, f) 2.302585093/200*(mean(y*f)*length(f) - (y[0]*f[0] + y[length(f)-1]*f[length(f)-1])/2)
+
+* branch currents and plate capacitances
+op
+let itr_read = abs(i(vtrr))
+let itr_cap3 = abs(i(vtrc))
+let itr_cap4 = abs(i(vtrw))
+let iadd_read = abs(i(vadr))
+let iadd_in = abs(i(vadi))
+let half = v(vdd)/2
+ac lin 1 1meg 1meg
+let ctr = abs(imag(i(vtrr)))/(2*pi*1meg)
+let cadd = abs(imag(i(vadr)))/(2*pi*1meg)
+setplot const
+let itr_read = op1.itr_read
+let itr_cap3 = op1.itr_cap3
+let itr_cap4 = op1.itr_cap4
+let iadd_read = op1.iadd_read
+let iadd_in = op1.iadd_in
+let half = op1.half
+let ctr = ac1.ctr
+let cadd = ac1.cadd
+
+* ramp times at 40 ns input
+* A tap's readout ramp runs from its capture level to VDD/2, and the adder's input branches
+* run for the tap pulses (the ramp times, without the trip delay).
+let ttr3 = (ctr*half - itr_cap3*40n)/itr_read
+let ttr4 = (ctr*half - itr_cap4*40n)/itr_read
+let tadd = (cadd*half - iadd_in*(2*ttr3 + 2*ttr4))/iadd_read
+print itr_read itr_cap3 itr_cap4 iadd_read iadd_in ctr cadd
+print ttr3 ttr4 tadd
+
+* tap register branches
+noise v(trr_i) vtrr dec 200 1 100g
+setplot previous
+let q2tr_read3 = logint(onoise_spectrum^2*weight(frequency, ttr3), frequency)
+let q2tr_read4 = logint(onoise_spectrum^2*weight(frequency, ttr4), frequency)
+print q2tr_read3 q2tr_read4
+noise v(trc_i) vtrc dec 200 1 100g
+setplot previous
+let q2tr_cap3 = logint(onoise_spectrum^2*weight(frequency, 40n), frequency)
+print q2tr_cap3
+noise v(trw_i) vtrw dec 200 1 100g
+setplot previous
+let q2tr_cap4 = logint(onoise_spectrum^2*weight(frequency, 40n), frequency)
+print q2tr_cap4
+
+* adder branches
+noise v(adr_i) vadr dec 200 1 100g
+setplot previous
+let q2add_read = logint(onoise_spectrum^2*weight(frequency, tadd), frequency)
+print q2add_read
+noise v(adi_i) vadi dec 200 1 100g
+setplot previous
+let q2add_in3 = logint(onoise_spectrum^2*weight(frequency, ttr3), frequency)
+let q2add_in4 = logint(onoise_spectrum^2*weight(frequency, ttr4), frequency)
+print q2add_in3 q2add_in4
+
+* comparators, input-referred over the first stage's band
+* Output noise is integrated from 1 Hz and divided by the gain squared at 1 Hz. There is no
+* auto-zero, so flicker noise down to 1 Hz moves the trip in full. The first pair of runs
+* includes the replica loop's noise on VCTL, the second has it shorted.
+noise v(xtrc.o1) vtrc dec 200 1 100g
+setplot previous
+set tr_all = $curplot
+noise v(xadi.o1) vadi dec 200 1 100g
+setplot previous
+set add_all = $curplot
+alter cquiet = 1
+noise v(xtrc.o1) vtrc dec 200 1 100g
+setplot previous
+let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
+let v2tr_cmp = logint(onoise_spectrum^2, frequency)*gain2
+let vctl2 = ({$tr_all}.onoise_spectrum^2 - onoise_spectrum^2)*gain2
+let v2tr_vctl = logint(vctl2, frequency)
+
+* VCTL share at the adder's trip
+* The tap comparators trip a ramp time after RD rises in phase 2, the adder's a ramp time
+* after phase 3 starts. The covariance over that lag tells how much of the common trip shift
+* cancels between the taps and the adder.
+let lag = 50n + tadd - (ttr3 + ttr4)/2
+let v2vctl_lag = logint(vctl2*cos(2*pi*frequency*lag)*(frequency lt 4.25/lag), frequency)
+print v2tr_cmp v2tr_vctl v2vctl_lag
+noise v(xadi.o1) vadi dec 200 1 100g
+setplot previous
+let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
+let v2add_cmp = logint(onoise_spectrum^2, frequency)*gain2
+let v2add_vctl = logint(({$add_all}.onoise_spectrum^2 - onoise_spectrum^2)*gain2, frequency)
+print v2add_cmp v2add_vctl
+alter cquiet = 1e-18
+
+* divider noise at the replica input, about 60 nV/sqrt(Hz) from 226 kohm
+noise v(xcmpbias.mid) vtrc dec 10 1k 10k
+setplot previous
+let mid_nv = onoise_spectrum[0]*1e9
+print mid_nv
+.endc

@@ -1,0 +1,132 @@
+"""Input sequences and measured periods of the whole-filter benches, shared by the deck writer and the figures."""
+
+import math
+from dataclasses import dataclass, field
+
+PERIOD = 200e-9          # one sample period, four 50 ns phases
+FIRST_FRAME_NS = 200.0   # phase 1 of period 0 starts here
+RESET_RELEASE_NS = 112.0
+IN_DELAY_NS = 5.0        # IN rises this long after the phase 1 edge
+
+
+def start_ns(period):
+    return FIRST_FRAME_NS + 200.0 * period
+
+
+@dataclass
+class Bench:
+    name: str
+    inputs: list                       # input width in ns for each period from 0
+    outputs: list                      # periods whose OUT width is printed as yN
+    about: str = ""
+    tap_lines: list = field(default_factory=list)   # periods whose T_k and TOUT widths are printed
+    frame_skew_ns: float = 0.0                       # FRAME edges against the CLK edges
+
+    @property
+    def periods(self):
+        return len(self.inputs)
+
+
+@dataclass
+class GainBench(Bench):
+    impulse_periods: list = field(default_factory=list)
+    impulse_widths: list = field(default_factory=list)
+
+
+def gain_bench():
+    widths = [0.0, 10.0, 20.0, 30.0, 40.0]
+    starts = [4, 8, 12, 16, 20]
+    inputs = [0.0] * 24
+    for start, width in zip(starts, widths):
+        inputs[start] = width
+    return GainBench("gain", inputs, list(range(4, 24)), "impulses of 0 to 40 ns in one pool slot",
+                     impulse_periods=starts, impulse_widths=widths)
+
+
+@dataclass
+class StepBench(Bench):
+    zero_periods: list = field(default_factory=list)
+    step_period: int = 0
+
+
+def step_bench():
+    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 3
+    return StepBench("step", inputs, list(range(4, 14)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
+                     zero_periods=[4, 5], step_period=10, frame_skew_ns=-1.0)
+
+
+@dataclass
+class DcBench(Bench):
+    zero_periods: list = field(default_factory=list)
+    high_periods: list = field(default_factory=list)
+    high_width: float = 40.0
+
+
+def dcgain_bench():
+    inputs = [0.0] * 6 + [40.0] * 5
+    return DcBench("dcgain", inputs, list(range(4, 11)), "zero, then 40 ns held, FRAME 1 ns late",
+                   zero_periods=[4, 5], high_periods=[9, 10], frame_skew_ns=1.0)
+
+
+@dataclass
+class NotchBench(Bench):
+    zero_periods: list = field(default_factory=list)
+    fit_periods: list = field(default_factory=list)
+    frequency: float = 1.38e6
+    mean_width: float = 20.0
+    amplitude: float = 18.0
+
+
+def notch_bench():
+    frequency, mean, amplitude = 1.38e6, 20.0, 18.0
+    sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(20)]
+    inputs = [0.0] * 6 + [round(width, 3) for width in sine]
+    return NotchBench("notchtr", inputs, list(range(4, 26)), "sampled 1.38 MHz sine, 20 +- 18 ns",
+                      zero_periods=[4, 5], fit_periods=list(range(9, 26)), frequency=frequency,
+                      mean_width=mean, amplitude=amplitude)
+
+
+@dataclass
+class ToutBench(Bench):
+    selected: dict = field(default_factory=dict)    # period: tap shown on TOUT
+    measured_periods: list = field(default_factory=list)
+
+
+def tout_bench():
+    inputs = [0.0] + [10.0 if period % 2 else 40.0 for period in range(1, 10)]
+    selected = {period: (period - 2) // 2 for period in range(2, 10)}
+    return ToutBench("tout", inputs, [], "each tap on TOUT in turn", tap_lines=list(range(2, 10)),
+                     selected=selected, measured_periods=list(range(2, 10)))
+
+
+@dataclass
+class SupplyBench(Bench):
+    average_periods: list = field(default_factory=list)
+
+
+def supply_bench():
+    return SupplyBench("supply", [0.0] + [20.0] * 7, [], "20 ns input held", average_periods=[4, 5, 6, 7])
+
+
+@dataclass
+class MismatchBench(Bench):
+    impulse_period: int = 6
+    impulse_width: float = 40.0
+    zero_pattern_periods: list = field(default_factory=list)
+    high_pattern_periods: list = field(default_factory=list)
+
+
+def mm_bench():
+    inputs = [0.0] * 4 + [40.0] + [0.0] * 7
+    return MismatchBench("mm", inputs, list(range(4, 12)), "one 40 ns impulse, then zero",
+                         impulse_period=4, impulse_width=40.0, zero_pattern_periods=[8, 9, 10, 11])
+
+
+GAIN = gain_bench()
+STEP = step_bench()
+DCGAIN = dcgain_bench()
+NOTCH = notch_bench()
+TOUT = tout_bench()
+SUPPLY = supply_bench()
+MM = mm_bench()
+ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM]

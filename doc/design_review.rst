@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each finding below came with a failing case, and the plan was changed before any circuit was drawn.
+A second set of cases arrived later from a reading of the plan and the specification; they are in
+the second table. The last column names the run that covers each case, or the part that will bring it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A series-switched branch collapses between pulses, so every capture pays about 1.2 ns of
+       input that zero input never pays. Step rows miss by about 1.2 ns and the slope through 0 ns
+       reads 2.4 % high.
+     - high
+     - Steered branches with a dump node at VDD, make-before-break switch pairs, capture charge
+       budget of 3 fC.
+     - ``trcap`` (hesfir_tr alone at 0, 0.5, 1 and 2 ns) prints the excess charge; ``gain`` prints
+       each tap's intercept against the zero-input width (``offsetK_ns``).
+   * - 2
+     - Switching kicks VBN and VBC differently in capture and readout, by tens of mV.
+     - high
+     - Branches are enabled 25 ns before their phase, VBN and VBC are decoupled in every cell,
+       and each enable carries dummy capacitors that take the same charge from the bias lines.
+     - ``gain`` prints VBN and VBC at the start of capture and of readout (``vbn_step_mv``);
+       ``trcap`` prints the same for one register.
+   * - 3
+     - A doubled unit in hesfir_tr keeps the taps symmetric, so the planted model fault could not
+       fail its row.
+     - medium
+     - The model fault is two extra units in the adder's T1 branch (b1 = 0.36).
+     - Not built yet: the model and its fault are on the pending list.
+   * - 4
+     - Crossings paired passives with their own transistor corner only, and the noise and output
+       window missed the worst passives.
+     - medium
+     - Crossings with the opposite passives at both supplies and IREF at 9 and 11 uA.
+     - Not built yet: ``make crossings`` is on the pending list.
+   * - 5
+     - A late reset release or a CLK runt left phase 1 one phase late until the next reset.
+     - high
+     - FRAME reloads the phase register every period, sampled on the falling CLK edge, and RSTN
+       is released on a rising edge.
+     - Icarus cases in ``ctrlsim``: reset released 0.1 ns either side of an edge, FRAME 0.5 ns
+       early and late, one CLK runt. The whole-filter run with a late FRAME is on the pending list.
+   * - 6
+     - The test sequence could not give the coefficients.
+     - medium
+     - Zero captured for four periods before the reference, TOUT and OUT read in both groups.
+     - Not built yet: the test sequence and its cocotb bench are on the pending list.
+   * - 7
+     - The CI time estimate was not supported.
+     - medium
+     - One-hot registers with registered decoded controls, the controller timed alone first.
+     - ``ctrl`` bench timed at tt and ss; the table in :doc:`ci_time`.
+   * - 8
+     - Per-register offsets make a period-4 pattern that no row sees.
+     - medium
+     - A budget of 0.1 ns rms for the fixed pattern.
+     - ``mm`` prints the zero-input pattern over the four slots (``pattern0_ps``) and the
+       pattern at 40 ns input (``pattern40_ps``).
+   * - 9
+     - The noise figure depended on how the bench holds the plate.
+     - high
+     - Branch noise as the current density at the plate integrated over the ramp, comparator
+       noise integrated over its whole band, each over its slope.
+     - ``noise`` bench, both parts printed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case
+     - Status
+     - What was done
+     - Test or run
+   * - 1
+     - Unit mismatch in the readout branches and comparators of pooled registers makes a
+       period-4 pattern of about 156 ps rms at zero input, above the 80 ps noise figure, and no
+       row sees it.
+     - still open
+     - The ``mm`` bench prints the zero-input pattern of every mismatch sample, and the project's
+       own row ``pattern_mismatch`` holds it to 80 ps. Sharing one set of branches and one
+       comparator per tap is not built; it would change the drawn core.
+     - ``mm``, 20 seeded samples at tt; row ``pattern_mismatch``
+   * - 2
+     - FRAME changes on the CLK edge that samples it, so skew can shift the filter by one phase.
+     - already handled
+     - FRAME is sampled on the falling CLK edge in phase 1 and loads phase 2 on the next rising
+       edge; its setup and hold are about that falling edge.
+     - ``ctrlsim`` cases with FRAME 0.5 ns early and late; ``step`` runs the whole filter with
+       FRAME 1 ns early and ``dcgain`` with FRAME 1 ns late.
+   * - 3
+     - The first production-test round subtracts a baseline that still holds earlier pulses.
+     - not built yet
+     - The test sequence must capture zero for three more periods before n-4 and from n+1 to
+       n+4, and one cocotb case must start with 40 ns pulses already in the filter.
+     - On the pending list with the test sequence.
+   * - 4
+     - The noise bench left out comparator noise below 1/(2T), which reaches the output in full.
+     - fixed
+     - Comparator noise is integrated from 1 Hz, and branch noise is weighted by the ramp's
+       window, which covers flicker noise too.
+     - ``noise``
+   * - 5
+     - The start-up and loop benches left out the cells that load the bias lines.
+     - fixed
+     - Both benches carry all 11 tap registers and the adder, with their decoupling and gates, on
+       VBN, VBC and VCTL.
+     - ``loop``, ``startup``

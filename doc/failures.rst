@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from schematic runs at the corner
+named, made while the block was designed.
+
+Time register and adder
+-----------------------
+
+Enable kick on the bias lines
+   With branches enabled by switching their cascode gates, the tap gain read a3 = 0.314 (+4.6 %) in
+   ``trcap`` and the adder gain 0.764 in ``addblk`` at tt. A unit source hands about 3 to 4 fC back
+   to VBN when its drain leaves triode, and each cascode gate draws about 6 fC from VBC; the bias
+   lines take tens of ns to recover, so capture and readout saw different unit currents. The fix is
+   dummy MOS capacitors switched with each enable that take the same charge at the same moment,
+   and in the adder a small MIM from a delayed enable that supplies the cascode gates' charge.
+   After the fix a3 = 0.3001 and the adder gains are 0.698.
+
+Compensation sized from a wrong test deck
+   The first dummy capacitors on VBN were half the right size because the characterisation deck
+   had the test device's body on its source. Re-measured with the body on VSS.
+
+Compensation lagging the unit drains
+   With a minimum pull-down the dummies lagged the unit drains and left a 10 mV, 2 ns spike in
+   capture (a3 0.3 % high). A 2 um pull-down fixed it.
+
+Weak enable switch at ss
+   A standard PMOS from VBC gave about 3 uA at ss and -40 C, so the readout branch was still
+   settling 20 ns after enable. The enable is now a transmission gate with a low-threshold PMOS.
+
+Slow precharge
+   A 0.84 um precharge PMOS had an 8 ns time constant on 1 pF at ss and barely settled in phase 3;
+   widened to 3 um in the tap register. In the adder a 2/0.25 device was 2 mV short of VDD after
+   50 ns at ss, and 0.15 um devices leaked about 40 nA/um at ff; it is now 4/0.18.
+
+Slow trip
+   A second inverter of ordinary size switched near 1 V and gave d_T = 1.6 ns at tt (d_A 2.5 ns);
+   a longer second stage made it worse. A minimum second stage with a low-threshold NMOS gives
+   d_T = 1.11 ns and d_A = 1.12 ns at tt. At ss d_T is still 2.47 ns against the 2 ns budget,
+   because the fixed first stage needs 1.4 ns on a 30 mV/ns ramp; this stays on the pending list.
+
+Mux delay differing by tap
+   A NAND2 + NAND4 selection for TOUT gave a delay that depended on the stack position, and the
+   width error reached 0.18 ns at ss; a 63 um PMOS at 0.15 um also leaked 3 uA at ff. The mux is
+   now transmission gates with an even taper and 0.18 um devices.
+
+Bias and trip-point loop
+------------------------
+
+Reference copy error
+   A stack of three series units carries 0.305 of a unit, not 1/3, so the unit got 3.24 uA (+8 %).
+   The reference is now three single units plus one stack (error under 0.3 %).
+
+Cascode headroom spread
+   A diode over a triode VBC generator let the unit source's drop spread from 0.246 to 0.339 V over
+   the corners, because it scales with 1/sqrt(mobility). Narrow 0.42 x 3.4 diodes hold it between
+   0.253 and 0.296 V. A 4/2 PMOS in that branch was starved at ss and is now 10/1.
+
+Loop compensation
+   A plain five-transistor error amplifier would have needed 60 to 190 pF on VCTL, because the
+   replica's gain from VCTL is 14 to 41. Diverting 8/10 of the tail to VDD and 11.6 pF of MOS
+   capacitance give 70 to 84 degrees of phase margin.
+
+Loop offset
+   Unequal drain voltages on the input pair gave 5.6 mV of offset at ss; an input pair of L = 4
+   brings it to 2.6 mV.
+
+MOS capacitor out of the model range
+   A 25 x 25 um MOS capacitor had no model ("could not find a valid modelname"); the kit's models
+   stop at L = 20 um, so capacitors are 20 um or less.
+
+Benches and tools
+-----------------
+
+Timestep sensitivity of the whole filter
+   Tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap against 19.3 ns at
+   0.05 ns, default reltol), and the whole filter's zero-input width read 26.8, 28.2 and 30.2 ns at
+   caps of 0.5, 2 and 1 ns. Fast internal switching inside a long step was not caught by the
+   truncation-error control at the default reltol of 1e-3. The whole-filter decks now use
+   reltol = 1e-4 and a 1 ns cap, which agree with the 0.05 ns reference within 15 ps in ``trcap``.
+
+Measures printed twice
+   A ``run`` inside ``.control`` after ``.tran`` printed every ``param=`` measure a second time as
+   failed, which the sign-off tool counts. The decks have no ``.control`` around the transient.
+
+Comparison operators in ngspice control blocks
+   ``>`` and ``<`` in ``.control`` are file redirections, so a settle check wrote to a file and
+   printed 1000 us. The benches use ``gt`` and ``lt``.
+
+Controller outputs on one net
+   Yosys merged flip-flops with equal functions, so two output ports shared a net, which a SPICE
+   subcircuit cannot express; the first attempt added 63 buffers and made the controller 40 %
+   slower to simulate. The controller now outputs each decoded control once per pool slot, and the
+   top level fans it out; the netlist writer refuses ports on one net.

@@ -1,0 +1,119 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+import sequences  # noqa: E402
+
+TAPS = (0.21, 0.28, 0.28, 0.21)
+OFFSET_NS = 20.0
+
+
+def filtered(bench, taps=TAPS, offset=OFFSET_NS, pattern=(0, 0, 0, 0)):
+    """Log text of an ideal FIR with a per-slot offset pattern, as the decks print it."""
+    lines = []
+    for period in bench.outputs:
+        y = offset + pattern[period % 4]
+        y += sum(b * bench.inputs[period - k] for k, b in enumerate(taps) if period - k >= 0)
+        lines.append(f"y{period}                  =  {y * 1e-9:.9e} targ= 1e-06 trig= 1e-06")
+    return "\n".join(lines)
+
+
+def test_gain_recovers_unequal_taps():
+    taps = (0.20, 0.30, 0.26, 0.19)
+    result = figures.gain(figures.read_widths(filtered(sequences.GAIN, taps)))
+    for k, b in enumerate(taps):
+        assert result[f"b{k}"] == pytest.approx(b, abs=1e-6)
+        assert result[f"offset{k}_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_sees_capture_charge_offset():
+    text = filtered(sequences.GAIN)
+    widths = figures.read_widths(text)
+    # a fixed extra discharge on every nonzero pulse shortens those outputs by 0.5 ns
+    for start in sequences.GAIN.impulse_periods[1:]:
+        widths["y", start + 2] -= 0.5
+    result = figures.gain(widths)
+    assert result["offset2_ns"] == pytest.approx(-0.5, abs=1e-6)
+    assert result["offset1_ns"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_gives_pedestal_and_taps():
+    result = figures.step(figures.read_widths(filtered(sequences.STEP)))
+    for k, want in enumerate((14.0, 15.4, 15.4, 14.0)):
+        assert result[f"y{k}_ns"] == pytest.approx(want, abs=1e-6)
+
+
+def test_dcgain_is_tap_sum():
+    taps = (0.1, 0.2, 0.3, 0.15)
+    result = figures.dcgain(figures.read_widths(filtered(sequences.DCGAIN, taps)))
+    assert result["gain"] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_notch_of_a_known_filter():
+    taps = (0.25, 0.25, 0.25, 0.25)
+    bench = sequences.NOTCH
+    omega = 2 * math.pi * bench.frequency * sequences.PERIOD
+    response = abs(sum(b * np.exp(-1j * omega * k) for k, b in enumerate(taps)))
+    result = figures.notchtr(figures.read_widths(filtered(bench, taps)))
+    assert result["atten_db"] == pytest.approx(20 * math.log10(1.0 / response), abs=0.01)
+    assert result["dc_gain"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_notch_of_the_nominal_taps_is_deep():
+    result = figures.notchtr(figures.read_widths(filtered(sequences.NOTCH)))
+    assert result["atten_db"] > 40
+
+
+def test_tout_picks_the_worst_in_either_order():
+    bench = sequences.TOUT
+    periods = bench.measured_periods
+    for worst in (periods[0], periods[-1]):
+        lines = []
+        for p in periods:
+            error = 0.3 if p == worst else 0.1
+            lines += [f"t{p} = 20e-9", f"tout{p} = {(20 + error) * 1e-9}"]
+        assert figures.tout(figures.read_widths("\n".join(lines)))["err_ns"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_mismatch_errors_and_pattern():
+    taps = (0.21 * 1.05, 0.28, 0.28 * 0.97, 0.21)
+    pattern = (0.1, -0.1, 0.1, -0.1)
+    result = figures.mm(figures.read_widths(filtered(sequences.MM, taps, pattern=pattern)))
+    assert result["b0_err_pct"] == pytest.approx(5.0, abs=1e-4)
+    assert result["b2_err_pct"] == pytest.approx(-3.0, abs=1e-4)
+    assert result["b1_err_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["pattern0_ps"] == pytest.approx(100.0, abs=1e-3)
+    assert "pattern40_ps" not in result
+
+
+def test_a_failed_measure_is_refused():
+    text = filtered(sequences.DCGAIN).replace("y9                  =  ", "y9 = failed #")
+    with pytest.raises(figures.MissingWidth):
+        figures.dcgain(figures.read_widths(text))
+
+
+def test_a_missing_width_is_refused():
+    text = "\n".join(line for line in filtered(sequences.STEP).split("\n") if not line.startswith("y12 "))
+    with pytest.raises(figures.MissingWidth, match="y12"):
+        figures.step(figures.read_widths(text))
+
+
+def test_the_script_fails_without_its_log(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/figures.py"), "gain"],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_the_script_prints_figures(tmp_path):
+    (tmp_path / "run.log").write_text(filtered(sequences.DCGAIN))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/figures.py"), "dcgain"],
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "gain = 0.98" in done.stdout
