@@ -142,6 +142,12 @@ xmp1 O1 PLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.1595 as=0.15
 xmn1 O1 PLATE NS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
 xmns NS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
 
+* first-stage band limit
+* Each fF on O1 narrows the noise band and adds trip delay. Past about 20 fF the O1 time
+* constant outlasts the ramp's pass through the trip, so more lowers the .noise figure but
+* not the real jitter.
+xcband O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF, noise band down to a quarter, d_A 2.8 ns at tt
+
 * two inverters
 xo2p O2 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on O1
 xo2n O2 O1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt lowers the threshold, so the trip lags the plate less
