@@ -77,4 +77,7 @@ them evenly. The block benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``
 ``noise``, ``ctrl``) add a few minutes. This misses the 30-minute aim; the mismatch runs are more
 than half of it.
 
-CI_MEASURED
+Measured: the first whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8
+cores) took 4,453 s, of which the specification check took 4,407 s and the planted fault 39 s. The
+sine bench ``notchtr`` ran last and alone for its final 20 minutes, so ordering alone costs about a
+quarter of the wall time.

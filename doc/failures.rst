@@ -39,6 +39,15 @@ Slow trip
    d_T = 1.11 ns and d_A = 1.12 ns at tt. At ss d_T is still 2.47 ns against the 2 ns budget,
    because the fixed first stage needs 1.4 ns on a 30 mV/ns ramp; this stays on the pending list.
 
+Adder comparator noise
+   The first noise estimate gave 95.6 ps at tt and 121.8 ps at ss against 80 ps, almost all from
+   the adder's comparator. Its first stage has about 0.66 mV rms of input noise over some 300 MHz,
+   and the adder's plate crosses the trip at only 7.9 V/us. A 4.5 fF MIM on the first-stage output
+   cuts the band to a quarter: 73.7 ps at tt, 60.3 at ff, but still 93.3 at ss, where the other
+   parts alone add up to 65 ps and flicker noise below 1 MHz gives 44 ps that no band limit
+   removes. It also raised d_A to 2.8 ns at tt and 8.1 ns at ss. A transient check with injected
+   noise showed that the .noise method overstates the gain of band limits beyond about 20 fF.
+
 Mux delay differing by tap
    A NAND2 + NAND4 selection for TOUT gave a delay that depended on the stack position, and the
    width error reached 0.18 ns at ss; a 63 um PMOS at 0.15 um also leaked 3 uA at ff. The mux is
@@ -74,10 +83,28 @@ Benches and tools
 
 Timestep sensitivity of the whole filter
    Tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap against 19.3 ns at
-   0.05 ns, default reltol), and the whole filter's zero-input width read 26.8, 28.2 and 30.2 ns at
-   caps of 0.5, 2 and 1 ns. Fast internal switching inside a long step was not caught by the
-   truncation-error control at the default reltol of 1e-3. The whole-filter decks now use
-   reltol = 1e-4 and a 1 ns cap, which agree with the 0.05 ns reference within 15 ps in ``trcap``.
+   0.05 ns, default reltol, ``trcap`` at tt), and the whole filter's zero-input width read 26.8,
+   28.2 and 30.2 ns at caps of 0.5, 2 and 1 ns (``dcgain`` at tt). Fast internal switching inside a
+   long step was not caught by the truncation-error control. In ``trcap``, reltol = 1e-4 with
+   trtol = 1 gives the same widths within 15 ps for caps from 1 to 5 ns. In the whole filter the
+   same setting still moved single output widths by up to 2 ns between caps of 2 and 5 ns and cost
+   85 s of CPU a period, so the whole-filter decks use reltol = 1e-4 with a 0.5 ns cap (50 s a
+   period). With it the zero-input widths agree within 60 ps with the 1 ns cap, but widths after a
+   nonzero input still differ by up to 0.75 ns. This is open: the tap-gain, mismatch and notch
+   figures of the whole filter carry that uncertainty (``notchtr`` read 43.8 dB with a 1 ns cap and
+   56.3 dB with 0.5 ns).
+
+Input cost in the whole filter
+   In the whole filter a nonzero input gives about 0.5 ns less output than the tap gains predict
+   (``step`` and ``dcgain`` at tt), which neither ``trcap`` (0.03 ns) nor the input buffer alone
+   (19 ps) shows. Its cause is not found yet; it may be the timestep sensitivity above.
+
+Tap-gain spread over mismatch samples
+   The whole-filter ``mm`` run gives 3-sigma tap errors of 4.8 to 9.1 %, while the register and the
+   adder alone spread by 0.6 % and 1.1 % over three samples each (``trcap`` and ``addblk`` with
+   ``--samples 3``). The zero-input pattern is 176 to 923 ps rms, which the comparators' small
+   first-stage devices explain in part (about 11 mV of trip offset for the 0.55 x 0.5 um PMOS). The
+   gain spread is still being traced.
 
 Measures printed twice
    A ``run`` inside ``.control`` after ``.tran`` printed every ``param=`` measure a second time as

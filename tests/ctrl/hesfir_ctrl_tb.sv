@@ -102,12 +102,16 @@ module hesfir_ctrl_tb;
     // which register of each tap captured in each period
     int captured[4][64];
 
+    // register i reads in period p when it captured in period p - k, k its tap
+    function automatic logic reads_in(input int i, input int p);
+        return p >= tap_of(i) && captured[tap_of(i)][p - tap_of(i)] == i - first_of(tap_of(i));
+    endfunction
+
     task automatic check_period(input int p, input bit judge);
         int base;
         int count;
         int k;
         int j;
-        logic reads;
         base = 200 * p + 200;
         // mid phase 4 of p-1: enables of the coming capture
         #(base - 20 - $time);
@@ -137,12 +141,8 @@ module hesfir_ctrl_tb;
         if (judge) begin
             check(rd, 1'b1, "rd high in phase 2", p);
             check(add_pre_n, 1'b1, "adder precharge off in phase 2", p);
-            for (int i = 0; i < NUM_TR; i++) begin
-                k = tap_of(i);
-                j = i - first_of(k);
-                reads = p >= k && captured[k][p - k] == j;
-                check(tr_rden[i], reads, $sformatf("rden of register %0d", i), p);
-            end
+            for (int i = 0; i < NUM_TR; i++)
+                check(tr_rden[i], reads_in(i, p), $sformatf("rden of register %0d", i), p);
         end
         // just after mid phase 2: capture enables are off again
         #(base + 80 - $time);
@@ -155,11 +155,8 @@ module hesfir_ctrl_tb;
             check(add_rd, 1'b1, "adder readout in phase 3", p);
             check(add_rden, 1'b1, "adder readout enable from mid phase 2", p);
             for (int i = 0; i < NUM_TR; i++) begin
-                k = tap_of(i);
-                j = i - first_of(k);
-                reads = p >= k && captured[k][p - k] == j;
-                check(tr_pre_n[i], !reads, $sformatf("precharge of register %0d", i), p);
-                check(tr_rden[i], reads, $sformatf("rden of register %0d until mid phase 3", i), p);
+                check(tr_pre_n[i], !reads_in(i, p), $sformatf("precharge of register %0d", i), p);
+                check(tr_rden[i], reads_in(i, p), $sformatf("rden of register %0d until mid phase 3", i), p);
             end
         end
         // mid phase 4

@@ -27,7 +27,8 @@ and one bias, so they do not depend on process, supply, temperature or the capac
 A tap register of tap k captures x[n] in phase 1 of period n and reads it onto T_k in phase 2 of
 period n + k; taps 1 to 3 own pools of 2, 4 and 4 registers that take turns, so no sample is passed
 along a delay line. The adder integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so
-OUT is a pulse of width O + sum b_k x[n-k], where O is a fixed width of about 26 ns at typical.
+OUT is a pulse of width O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input
+width in the CI run, schematic: 27.6 ns at tt, 36.7 ns at ss, 20.5 ns at ff).
 
 | Cell | File | Function |
 |---|---|---|
@@ -39,14 +40,64 @@ OUT is a pulse of width O + sum b_k x[n-k], where O is a fixed width of about 26
 | hesfir_ctrl | rtl/hesfir_ctrl.sv | phase and slot registers, FRAME alignment, register controls; synthesised to sky130_fd_sc_hd |
 | hesfir | cells/hesfir.spice | top level |
 
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 20 MHz; each rising edge starts a 50 ns phase |
+| FRAME | in | 5 MHz, high during phase 1; sampled by the falling CLK edge 25 ns into phase 1, so its edges may lie anywhere within 24 ns of the phase-1 edges |
+| RSTN | in | active low; asserted at once, released on a rising CLK edge |
+| IN | in | input pulse, rising 5 ns after the phase-1 edge, 0 to 40 ns wide |
+| IREF | in | 10 uA into the mirror |
+| OUT | out | output pulse from the phase-3 edge, load 100 fF |
+| TOUT | out | tap TSEL's pulse into 2 pF while TEN is high, low otherwise |
+| TEN, TSEL[1:0] | in | show a tap on TOUT |
+| TEST | in | production test sequence (not built yet; it turns TOUT off) |
+
+The Icarus cases run FRAME 0.5 ns early and late, and the whole-filter `step` and `dcgain` benches
+run it 1 ns early and 1 ns late.
+
 ## Results
 
-Every row of the specification with its figure at typical (tt, 1.8 V, 27 C). All figures below are
-from the schematic (no layout exists yet), from the `signoff sim` runs named in the last column.
-The full three-corner verdict is what `signoff run signoff/hesfir.toml` prints in CI; what is not
-met is listed in `signoff/pending`.
+Every row of the specification with its figure at typical (tt, 1.8 V, 27 C). All figures come from
+the schematic (no layout exists yet), from the bench named in the Run column as run by
+`signoff run signoff/hesfir.toml` in a CI run of this version (.ci/run in a fresh clone, 74 minutes);
+the last column gives the verdict over tt, ss and ff. Mismatch rows are 20 seeded samples at tt. The
+noise row is an estimate from .noise, as the specification asks. Everything not met is listed, with
+its figure and reason, in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | What | Limit | tt | Run | At every corner |
+|---|---|---|---|---|---|
+| tap0_gain | b0 slope, 0 to 40 ns | 0.2016 to 0.2184 | 0.1955 | gain | missed |
+| tap1_gain | b1 slope | 0.2688 to 0.2912 | 0.2711 | gain | met |
+| tap2_gain | b2 slope | 0.2688 to 0.2912 | 0.2703 | gain | met |
+| tap3_gain | b3 slope | 0.2016 to 0.2184 | 0.2095 | gain | met at tt, missed at ff (0.2005) |
+| tap0_mismatch | 3-sigma b0 error, 20 samples | at most 6 % | 9.10 % | mm | missed |
+| tap1_mismatch | 3-sigma b1 error | at most 6 % | 4.82 % | mm | met |
+| tap2_mismatch | 3-sigma b2 error | at most 6 % | 5.53 % | mm | met |
+| tap3_mismatch | 3-sigma b3 error | at most 6 % | 7.30 % | mm | missed |
+| step_y0 | first width after the step | 13.0 to 15.0 ns | 13.38 ns | step | met |
+| step_y1 | second width | 14.4 to 16.4 ns | 14.70 ns | step | met |
+| step_y2 | third width | 14.4 to 16.4 ns | 14.75 ns | step | met |
+| step_y3 | fourth width | 13.0 to 15.0 ns | 13.69 ns | step | met |
+| noise | output noise at 40 ns, estimate | at most 80 ps | 73.7 ps | noise | met at tt, missed at ss (93.3 ps) |
+| noise_stretch | stretch | at most 40 ps | 73.7 ps | noise | missed (stretch) |
+| supply_current | supply current, 20 ns input | at most 260 uA | 198.5 uA | supply | met |
+| tout_width | TOUT width error into 2 pF | at most 0.2 ns | 0.072 ns | tout | met at tt, missed at ss (0.341 ns) |
+| notch_transistors | 1.38 MHz sine against DC | at least 25 dB | 56.3 dB | notchtr | met |
+| dc_gain | DC gain, 0 to 40 ns | 0.9408 to 1.0192 | 0.9725 | dcgain | met |
+| loop_phase_margin | trip-point loop phase margin | at least 45 deg | 80.6 deg | loop | met |
+| loop_startup | start-up after a 1 us supply ramp | at most 20 us | 2.19 us | startup | met |
+| model_notch | on the model | at least 30 dB | none | model | not built |
+| model_agreement | model against transistors | at most 0.3 ns | none | model | not built |
+| sndr | on the model | at least 40 dB | none | model | not built (stretch) |
+| logic_bench | cocotb bench against the model | 0 failures | none | ctrlsim | not built |
+| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | ctrlsim | met |
+| flow_violations | OpenROAD flow | 0 | none | flow | not built |
+| flow_setup | setup slack, slow and fast | at least 0 ns | none | flow | not built |
+| flow_hold | hold slack, slow and fast | at least 0 ns | none | flow | not built |
+| pattern_mismatch | own row: zero-input pattern, 20 samples | at most 80 ps | 176 to 923 ps | mm | missed |
 
 ## Tools
 
