@@ -25,15 +25,16 @@ First review
      - high
      - Steered branches with a dump node at VDD, make-before-break switch pairs, capture charge
        budget of 3 fC.
-     - ``trcap`` (hesfir_tr alone at 0, 0.5, 1 and 2 ns) prints the excess charge; ``gain`` prints
-       each tap's intercept against the zero-input width (``offsetK_ns``).
+     - ``trcap`` (hesfir_tr alone at 0, 0.5, 1 and 2 ns, run with ``signoff sim`` at tt, ss and ff,
+       not in CI) prints the excess charge, at most 0.31 fC; ``gain`` prints each tap's intercept
+       against the zero-input width (``offsetK_ns``) in CI.
    * - 2
      - Switching kicks VBN and VBC differently in capture and readout, by tens of mV.
      - high
      - Branches are enabled 25 ns before their phase, VBN and VBC are decoupled in every cell,
        and each enable carries dummy capacitors that take the same charge from the bias lines.
-     - ``gain`` prints VBN and VBC at the start of capture and of readout (``vbn_step_mv``);
-       ``trcap`` prints the same for one register.
+     - ``gain`` prints VBN and VBC at the start of capture and of readout (``vbn_step_mv``, -0.15 mV
+       at tt in a ``signoff sim`` run); ``trcap`` prints the same for one register.
    * - 3
      - A doubled unit in hesfir_tr keeps the taps symmetric, so the planted model fault could not
        fail its row.
@@ -62,7 +63,8 @@ First review
      - The CI time estimate was not supported.
      - medium
      - One-hot registers with registered decoded controls, the controller timed alone first.
-     - ``ctrl`` bench timed at tt and ss; the table in :doc:`ci_time`.
+     - ``ctrl`` bench timed at tt and ss with ``signoff sim`` (not in CI); the table in
+       :doc:`ci_time`, with the measured time of a whole CI run.
    * - 8
      - Per-register offsets make a period-4 pattern that no row sees.
      - medium
