@@ -79,5 +79,5 @@ than half of it.
 
 Measured: the first whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8
 cores) took 4,453 s, of which the specification check took 4,407 s and the planted fault 39 s. The
-sine bench ``notchtr`` ran last and alone for its final 20 minutes, so ordering alone costs about a
+sine bench ``notchtr`` ran last and alone for its final 20 minutes, so the order of the runs cost up to a
 quarter of the wall time.
