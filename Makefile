@@ -4,12 +4,13 @@ PDK_ROOT ?= /opt/pdk
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+HD_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 CTRL_PORTS := clk frame rst_n ten tsel test cap1 cap2 cap4 rden2 rden4 pre1_n pre2_n pre4_n rd add_pre_n add_inen add_rden add_rd tout_sel
 DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp
 
-.PHONY: all setup demo ctrl benches test clean
+.PHONY: all setup demo ctrl benches test convergence clean
 
 all: ctrl benches
 
@@ -29,7 +30,11 @@ test: ctrl
 	python3 -m pytest -q tests/
 	python3 tests/ctrl/ctrlsim.py
 
-ctrl: build/ctrl/hesfir_ctrl.spice
+# the step bench at the CI's transient settings and four times tighter, tt and ss, into doc/convergence.rst
+convergence: all
+	python3 scripts/convergence.py
+
+ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 
 build/ctrl/hesfir_ctrl.json: rtl/hesfir_ctrl.sv Makefile
 	mkdir -p $(@D)
@@ -43,6 +48,14 @@ build/ctrl/hesfir_ctrl.json: rtl/hesfir_ctrl.sv Makefile
 build/ctrl/hesfir_ctrl.spice: build/ctrl/hesfir_ctrl.json scripts/spice_netlist.py
 	python3 scripts/spice_netlist.py $< $(HD_SPICE) $(LIB_TT) --top hesfir_ctrl --ports "$(CTRL_PORTS)" > $@.tmp
 	mv $@.tmp $@
+
+# the synthesised netlist in Icarus, for the long whole-filter benches
+build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.v &: build/ctrl/hesfir_ctrl.json scripts/cosim_netlist.py
+	python3 scripts/cosim_netlist.py $< --top hesfir_ctrl --ports "$(CTRL_PORTS)" --vvp build/ctrl/hesfir_ctrl_cosim.vvp \
+	  --verilog build/ctrl/hesfir_ctrl_cosim.v --spice build/ctrl/hesfir_ctrl_cosim.spice
+
+build/ctrl/hesfir_ctrl_cosim.vvp: build/ctrl/hesfir_ctrl_cosim.v build/ctrl/hesfir_ctrl.json
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hesfir_ctrl_cosim -o $@ $< build/ctrl/hesfir_ctrl.v $(HD_VERILOG)
 
 clean:
 	rm -rf build

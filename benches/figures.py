@@ -47,19 +47,26 @@ def slope(xs, ys):
 
 
 def gain(widths, bench=sequences.GAIN):
-    figures = {}
-    for k in range(4):
-        ys = [need(widths, "y", start + k) for start in bench.impulse_periods]
-        figures[f"b{k}"], _ = slope(bench.impulse_widths, ys)
-        # intercept of the nonzero impulses against the zero-input width of the same registers
-        _, intercept = slope(bench.impulse_widths[1:], ys[1:])
-        figures[f"offset{k}_ns"] = intercept - ys[0]
+    """Taps and offset of y[n] = O + sum_k b_k x[n-k] by least squares over the fit periods."""
+    def tap_input(n, k):
+        return bench.inputs[n - k] if n - k >= 0 else 0.0
+
+    basis = np.array([[1.0] + [tap_input(n, k) for k in range(4)] for n in bench.fit_periods])
+    ys = np.array([need(widths, "y", n) for n in bench.fit_periods])
+    coefficients, *_ = np.linalg.lstsq(basis, ys, rcond=None)
+    residual = ys - basis @ coefficients
+    figures = {f"b{k}": coefficients[k + 1] for k in range(4)}
+    # the fitted zero-input width against the measured one: a capture charge shows here
+    figures["offset_ns"] = coefficients[0] - need(widths, "y", bench.zero_period)
+    figures["fit_rms_ps"] = 1000 * float(np.sqrt(np.mean(residual**2)))
     return figures
 
 
 def step(widths, bench=sequences.STEP):
     zero = np.mean([need(widths, "y", p) for p in bench.zero_periods])
-    return {f"y{k}_ns": need(widths, "y", bench.step_period + k) - zero for k in range(4)} | {"zero_ns": zero}
+    settled = need(widths, "y", bench.step_period + 4) - need(widths, "y", bench.pedestal_period)
+    return ({f"y{k}_ns": need(widths, "y", bench.step_period + k) - zero for k in range(4)}
+            | {"zero_ns": zero, "return_ps": 1000 * abs(settled)})
 
 
 def dcgain(widths, bench=sequences.DCGAIN):

@@ -21,6 +21,7 @@ class Bench:
     about: str = ""
     tap_lines: list = field(default_factory=list)   # periods whose T_k and TOUT widths are printed
     frame_skew_ns: float = 0.0                       # FRAME edges against the CLK edges
+    top: str = "hesfir_cosim"                        # the controller in Icarus; "hesfir" has its transistors
 
     @property
     def periods(self):
@@ -29,30 +30,30 @@ class Bench:
 
 @dataclass
 class GainBench(Bench):
-    impulse_periods: list = field(default_factory=list)
-    impulse_widths: list = field(default_factory=list)
+    zero_period: int = 0
+    fit_periods: list = field(default_factory=list)
+    bias_period: int = 0          # a 40 ns capture, where VBN and VBC are read at capture and at readout
 
 
 def gain_bench():
-    widths = [0.0, 10.0, 20.0, 30.0, 40.0]
-    starts = [4, 8, 12, 16, 20]
-    inputs = [0.0] * 24
-    for start, width in zip(starts, widths):
-        inputs[start] = width
-    return GainBench("gain", inputs, list(range(4, 24)), "impulses of 0 to 40 ns in one pool slot",
-                     impulse_periods=starts, impulse_widths=widths)
+    # every width from 0 to 40 ns, ordered so that the least-squares taps are well apart (cond. about 0.02/ns)
+    mixed = [40.0, 0.0, 40.0, 40.0, 20.0, 0.0, 10.0, 30.0]
+    inputs = [0.0] * 5 + mixed
+    return GainBench("gain", inputs, list(range(4, 13)), "mixed widths of 0 to 40 ns, taps by least squares",
+                     zero_period=4, fit_periods=list(range(5, 13)), bias_period=7)
 
 
 @dataclass
 class StepBench(Bench):
     zero_periods: list = field(default_factory=list)
     step_period: int = 0
+    pedestal_period: int = 0     # the pedestal's settled output, which the output four periods after the step must match
 
 
 def step_bench():
-    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 3
-    return StepBench("step", inputs, list(range(4, 14)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
-                     zero_periods=[4, 5], step_period=10, frame_skew_ns=-1.0)
+    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 4
+    return StepBench("step", inputs, list(range(4, 15)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
+                     zero_periods=[4, 5], step_period=10, pedestal_period=9, frame_skew_ns=-1.0)
 
 
 @dataclass
@@ -79,10 +80,10 @@ class NotchBench(Bench):
 
 def notch_bench():
     frequency, mean, amplitude = 1.38e6, 20.0, 18.0
-    sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(20)]
+    sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(14)]
     inputs = [0.0] * 6 + [round(width, 3) for width in sine]
-    return NotchBench("notchtr", inputs, list(range(4, 26)), "sampled 1.38 MHz sine, 20 +- 18 ns",
-                      zero_periods=[4, 5], fit_periods=list(range(9, 26)), frequency=frequency,
+    return NotchBench("notchtr", inputs, list(range(4, 20)), "sampled 1.38 MHz sine, 20 +- 18 ns",
+                      zero_periods=[4, 5], fit_periods=list(range(9, 20)), frequency=frequency,
                       mean_width=mean, amplitude=amplitude)
 
 
@@ -105,7 +106,7 @@ class SupplyBench(Bench):
 
 
 def supply_bench():
-    return SupplyBench("supply", [0.0] + [20.0] * 7, [], "20 ns input held", average_periods=[4, 5, 6, 7])
+    return SupplyBench("supply", [0.0] + [20.0] * 7, [], "20 ns input held", average_periods=[4, 5, 6, 7], top="hesfir")
 
 
 @dataclass

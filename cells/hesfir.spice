@@ -7,6 +7,31 @@ xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
 + RD_C ADD_PRE_N ADD_INEN ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl
 
+xcore VDD VSS IN IREF OUT TOUT
++ CAP1 CAP2_0 CAP2_1 CAP4_0 CAP4_1 CAP4_2 CAP4_3 RDEN2_0 RDEN2_1 RDEN4_0 RDEN4_1 RDEN4_2
++ RDEN4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_INEN ADD_RDEN
++ ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
+.ends hesfir
+
+* the same with the synthesised controller in Icarus, for the long whole-filter benches
+.subckt hesfir_cosim VDD VSS CLK FRAME RSTN IN IREF OUT TOUT TEN TSEL0 TSEL1 TEST
+xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
++ CAP1 CAP2_0 CAP2_1 CAP4_0 CAP4_1 CAP4_2 CAP4_3 RDEN2_0 RDEN2_1 RDEN4_0 RDEN4_1 RDEN4_2 RDEN4_3
++ PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
++ RD_C ADD_PRE_N ADD_INEN ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl_cosim
+
+xcore VDD VSS IN IREF OUT TOUT
++ CAP1 CAP2_0 CAP2_1 CAP4_0 CAP4_1 CAP4_2 CAP4_3 RDEN2_0 RDEN2_1 RDEN4_0 RDEN4_1 RDEN4_2
++ RDEN4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_INEN ADD_RDEN
++ ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
+.ends hesfir_cosim
+
+* analog blocks and their steering cells
+.subckt hesfir_core VDD VSS IN IREF OUT TOUT
++ CAP1 CAP2_0 CAP2_1 CAP4_0 CAP4_1 CAP4_2 CAP4_3 RDEN2_0 RDEN2_1 RDEN4_0 RDEN4_1 RDEN4_2
++ RDEN4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_INEN ADD_RDEN
++ ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3
+
 * bias and trip-point loop
 xbias VDD VSS IREF VBN VBC hesfir_bias
 xcmpbias VDD VSS VBN VBC VCTL VCTL hesfir_cmpbias
@@ -67,4 +92,4 @@ cw_o7 O7 VSS 20f
 cw_o8 O8 VSS 20f
 cw_o9 O9 VSS 20f
 cw_o10 O10 VSS 20f
-.ends hesfir
+.ends hesfir_core

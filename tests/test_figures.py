@@ -30,24 +30,59 @@ def test_gain_recovers_unequal_taps():
     result = figures.gain(figures.read_widths(filtered(sequences.GAIN, taps)))
     for k, b in enumerate(taps):
         assert result[f"b{k}"] == pytest.approx(b, abs=1e-6)
-        assert result[f"offset{k}_ns"] == pytest.approx(0, abs=1e-6)
+    assert result["offset_ns"] == pytest.approx(0, abs=1e-6)
+    assert result["fit_rms_ps"] == pytest.approx(0, abs=1e-3)
+
+
+def test_gain_taps_in_both_orders():
+    # the fit must not mix up taps: reversed coefficients come back reversed
+    taps = (0.19, 0.26, 0.30, 0.20)
+    result = figures.gain(figures.read_widths(filtered(sequences.GAIN, taps)))
+    assert [round(result[f"b{k}"], 6) for k in range(4)] == list(taps)
 
 
 def test_gain_sees_capture_charge_offset():
-    text = filtered(sequences.GAIN)
-    widths = figures.read_widths(text)
-    # a fixed extra discharge on every nonzero pulse shortens those outputs by 0.5 ns
-    for start in sequences.GAIN.impulse_periods[1:]:
-        widths["y", start + 2] -= 0.5
+    widths = figures.read_widths(filtered(sequences.GAIN))
+    # every output after a nonzero input 0.5 ns short, as a fixed cost of capture would make it
+    for period in sequences.GAIN.fit_periods:
+        widths["y", period] -= 0.5
     result = figures.gain(widths)
-    assert result["offset2_ns"] == pytest.approx(-0.5, abs=1e-6)
-    assert result["offset1_ns"] == pytest.approx(0, abs=1e-6)
+    assert result["b2"] == pytest.approx(0.28, abs=1e-6)
+    assert result["offset_ns"] == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_gain_refuses_a_missing_output():
+    widths = figures.read_widths(filtered(sequences.GAIN))
+    del widths["y", sequences.GAIN.fit_periods[3]]
+    with pytest.raises(figures.MissingWidth):
+        figures.gain(widths)
 
 
 def test_step_gives_pedestal_and_taps():
     result = figures.step(figures.read_widths(filtered(sequences.STEP)))
     for k, want in enumerate((14.0, 15.4, 15.4, 14.0)):
         assert result[f"y{k}_ns"] == pytest.approx(want, abs=1e-6)
+
+
+def test_step_return_to_the_pedestal():
+    bench = sequences.STEP
+    assert figures.step(figures.read_widths(filtered(bench)))["return_ps"] == pytest.approx(0, abs=1e-3)
+    # a carried-over share of the step shows four periods later, either way round
+    for carried_ns in (0.05, -0.03):
+        lines = filtered(bench).split("\n")
+        late = bench.step_period + 4
+        index = bench.outputs.index(late)
+        y = float(lines[index].split()[2]) * 1e9 + carried_ns
+        lines[index] = f"y{late} = {y * 1e-9:.9e}"
+        result = figures.step(figures.read_widths("\n".join(lines)))
+        assert result["return_ps"] == pytest.approx(1000 * abs(carried_ns), abs=1e-3)
+
+
+def test_step_refuses_a_missing_late_output():
+    text = "\n".join(line for line in filtered(sequences.STEP).split("\n")
+                     if not line.startswith(f"y{sequences.STEP.step_period + 4} "))
+    with pytest.raises(figures.MissingWidth):
+        figures.step(figures.read_widths(text))
 
 
 def test_dcgain_is_tap_sum():
@@ -63,7 +98,7 @@ def test_notch_of_a_known_filter():
     response = abs(sum(b * np.exp(-1j * omega * k) for k, b in enumerate(taps)))
     result = figures.notchtr(figures.read_widths(filtered(bench, taps)))
     assert result["atten_db"] == pytest.approx(20 * math.log10(1.0 / response), abs=0.01)
-    assert result["dc_gain"] == pytest.approx(1.0, abs=1e-6)
+    assert result["dc_gain"] == pytest.approx(1.0, abs=1e-5)
 
 
 def test_notch_of_the_nominal_taps_is_deep():
