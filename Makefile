@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
-CTRL_PORTS := clk frame rst_n ten tsel test cap1 cap2 cap4 rden2 rden4 pre1_n pre2_n pre4_n rd add_pre_n add_inen add_rden add_rd tout_sel
+CTRL_PORTS := clk frame rst_n ten tsel test capen csel2 csel4 rden rsel2 rsel4 sns2 sns4 pre1_n pre2_n pre4_n rd add_pre_n add_rden add_rd tout_sel
 DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp

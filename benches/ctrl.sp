@@ -11,21 +11,22 @@ rrstn rstn_s rstn 500
 vlow low 0 0
 
 xctrl vdd 0 clk frame rstn low low low low
-+ cap1 cap2_0 cap2_1 cap4_0 cap4_1 cap4_2 cap4_3 rden2_0 rden2_1 rden4_0 rden4_1 rden4_2 rden4_3
++ capen csel2_0 csel2_1 csel4_0 csel4_1 csel4_2 csel4_3
++ rden rsel2_0 rsel2_1 rsel4_0 rsel4_1 rsel4_2 rsel4_3 sns2_0 sns2_1 sns4_0 sns4_1 sns4_2 sns4_3
 + pre1 pre2_0 pre2_1 pre4_0 pre4_1 pre4_2 pre4_3
-+ rd apre ainen arden ard ts0 ts1 ts2 ts3 hesfir_ctrl
++ rd apre arden ard ts0 ts1 ts2 ts3 hesfir_ctrl
 
-* loads: a register's control gates plus wire
+* loads: the taps' control gates plus wire
 crd rd 0 30f
-ccap0 cap1 0 20f
+ccap capen 0 60f
 cpre3 pre4_1 0 20f
 card ard 0 30f
 
 .option klu
-.save v(clk) v(rd) v(cap1) v(pre4_1) v(ard)
+.save v(clk) v(rd) v(capen) v(pre4_1) v(ard)
 .tran 1n 2200n 0 5n
 
-* rd rises with the phase 2 edge of period 9 (2050 ns), cap0 with the falling edge before phase 1
+* rd rises with the phase 2 edge of period 9 (2050 ns), capen with the falling edge before phase 1
 .meas tran rd_delay_ns TRIG v(clk) VAL='vdd/2' RISE=1 TD=2040n TARG v(rd) VAL='vdd/2' RISE=1 TD=2040n
-.meas tran cap_delay_ns TRIG v(clk) VAL='vdd/2' FALL=1 TD=1960n TARG v(cap1) VAL='vdd/2' RISE=1 TD=1960n
+.meas tran cap_delay_ns TRIG v(clk) VAL='vdd/2' FALL=1 TD=1960n TARG v(capen) VAL='vdd/2' RISE=1 TD=1960n
 .end

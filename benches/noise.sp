@@ -21,18 +21,15 @@ rhigh high_drive high 500
 vlow low_drive 0 0
 rlow low_drive low 500
 
-* tap registers
-* xtrr reads out, xtrc captures with three units, xtrw with four. Ports after VCTL are
-* IN CAP RDEN RD PRE_N W4 OUT.
-xtrr vdd 0 vbn vbc vctl low low high high high low trr_out hesfir_tr
-xtrc vdd 0 vbn vbc vctl high high low low high low trc_out hesfir_tr
-xtrw vdd 0 vbn vbc vctl high high low low high high trw_out hesfir_tr
-xorr trr_out 0 0 0 0 0 vdd vdd trr_or sky130_fd_sc_hd__or4_1
-xorc trc_out 0 0 0 0 0 vdd vdd trc_or sky130_fd_sc_hd__or4_1
-xorw trw_out 0 0 0 0 0 vdd vdd trw_or sky130_fd_sc_hd__or4_1
-ctrr trr_out 0 20f
-ctrc trc_out 0 20f
-ctrw trw_out 0 20f
+* tap cells
+* xtrr reads out, xtrc captures with three units, xtrw with four, each on its first plate. Ports
+* after VCTL are IN CAPEN RDEN RD W4 CSEL RSEL SNS PRE_N OUT, then the pool buses.
+xtrr vdd 0 vbn vbc vctl low low high high low high high high high trr_out trr_dc trr_dr trr_s trr_cp trr_rp hesfir_tr
+xtrc vdd 0 vbn vbc vctl high high low low low high high high high trc_out trc_dc trc_dr trc_s trc_cp trc_rp hesfir_tr
+xtrw vdd 0 vbn vbc vctl high high low low high high high high high trw_out trw_dc trw_dr trw_s trw_cp trw_rp hesfir_tr
+ctrr trr_out 0 40f
+ctrc trc_out 0 40f
+ctrw trw_out 0 40f
 
 * adders
 * xadr reads out, xadi steers input branch 0 onto the plate. Ports after VCTL are
@@ -49,9 +46,9 @@ cadi adi_out 0 100f
 * its output noise density in V/sqrt(Hz) is S_I^0.5 in A/sqrt(Hz).
 * The readout plates sit 50 mV above VDD/2 to keep the comparator untripped and the branch
 * steered onto the plate.
-vtrr xtrr.pl 0 dc {vdd/2+0.05} ac 1
-vtrc xtrc.pl 0 dc {vdd/2} ac 1
-vtrw xtrw.pl 0 dc {vdd/2} ac 1
+vtrr xtrr.xplate.pl 0 dc {vdd/2+0.05} ac 1
+vtrc xtrc.xplate.pl 0 dc {vdd/2} ac 1
+vtrw xtrw.xplate.pl 0 dc {vdd/2} ac 1
 vadr xadr.plate 0 dc {vdd/2+0.05} ac 1
 vadi xadi.plate 0 dc {vdd/2} ac 1
 htrr trr_i 0 vtrr 1

@@ -7,34 +7,22 @@ rref iref 0 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
 
-* every register and the adder on the bias lines, idle and precharged
-xtr0 vdd 0 vbn vbc vctl off off off off off 0 out0 hesfir_tr
-xtr1 vdd 0 vbn vbc vctl off off off off off vdd out1 hesfir_tr
-xtr2 vdd 0 vbn vbc vctl off off off off off vdd out2 hesfir_tr
-xtr3 vdd 0 vbn vbc vctl off off off off off vdd out3 hesfir_tr
-xtr4 vdd 0 vbn vbc vctl off off off off off vdd out4 hesfir_tr
-xtr5 vdd 0 vbn vbc vctl off off off off off vdd out5 hesfir_tr
-xtr6 vdd 0 vbn vbc vctl off off off off off vdd out6 hesfir_tr
-xtr7 vdd 0 vbn vbc vctl off off off off off 0 out7 hesfir_tr
-xtr8 vdd 0 vbn vbc vctl off off off off off 0 out8 hesfir_tr
-xtr9 vdd 0 vbn vbc vctl off off off off off 0 out9 hesfir_tr
-xtr10 vdd 0 vbn vbc vctl off off off off off 0 out10 hesfir_tr
+* every tap and the adder on the bias lines, idle and precharged on their sense lines
+xtr0 vdd 0 vbn vbc vctl off off off off 0 off off on off out0 dc0 dr0 s0 cp0 rp0 hesfir_tr
+xtr1 vdd 0 vbn vbc vctl off off off off vdd off off on off out1 dc1 dr1 s1 cp1 rp1 hesfir_tr
+xtr2 vdd 0 vbn vbc vctl off off off off vdd off off on off out2 dc2 dr2 s2 cp2 rp2 hesfir_tr
+xtr3 vdd 0 vbn vbc vctl off off off off 0 off off on off out3 dc3 dr3 s3 cp3 rp3 hesfir_tr
 xadd vdd 0 vbn vbc vctl off off off off off off off off outa hesfir_add
 
-* controls held low, tap OR inputs and the output load
+* controls held low, sense switches on, tap lines and the output load
 vlow low 0 0
 rlow low off 500
-cout0 out0 0 20f
-cout1 out1 0 20f
-cout2 out2 0 20f
-cout3 out3 0 20f
-cout4 out4 0 20f
-cout5 out5 0 20f
-cout6 out6 0 20f
-cout7 out7 0 20f
-cout8 out8 0 20f
-cout9 out9 0 20f
-cout10 out10 0 20f
+vhigh high 0 {vdd}
+rhigh high on 500
+cout0 out0 0 40f
+cout1 out1 0 40f
+cout2 out2 0 40f
+cout3 out3 0 40f
 couta outa 0 100f
 
 * wire

@@ -1,4 +1,4 @@
-trcap: hesfir_tr alone on the real bias cells, capture charge, gain and trip delay
+trcap: hesfir_tr with a pool of 4 plates on the real bias cells, capture charge, gain and trip delay
 
 .param vdd=1.8
 .param edge=0.2n
@@ -14,39 +14,91 @@ rref vdd iref 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
 
-* tap 0 timing, 200 ns period from 200 ns
-* CAP from 25 ns before phase 1 to 25 ns into phase 2, RDEN from 25 ns into phase 1 to 25 ns
-* into phase 3, RD through phase 2, PRE_N low through phase 3 and at reset.
+* branch timing, 200 ns period from 200 ns
+* CAPEN from 25 ns before phase 1 to 25 ns into phase 2, RDEN from 25 ns into phase 1 to 25 ns
+* into phase 3, RD through phase 2.
 vcap cap_drive 0 pulse(0 {vdd} {175n-edge/2} {edge} {edge} {100n-edge} 200n)
-rcap cap_drive cap 500
+rcap cap_drive capen 500
 vrden rden_drive 0 pulse(0 {vdd} {225n-edge/2} {edge} {edge} {100n-edge} 200n)
 rrden rden_drive rden 500
 vrd rd_drive 0 pulse(0 {vdd} {250n-edge/2} {edge} {edge} {50n-edge} 200n)
 rrd rd_drive rd 500
-vpre pre_drive 0 pulse(0 {vdd} {150n-edge/2} {edge} {edge} {150n-edge} 200n)
-rpre pre_drive pre_n 500
+
+* plate timing, a pool of 4 read one period after capture
+* Plate i captures in periods i and i + 4 and is read in the next period: RSEL as RDEN, SNS from
+* 25 ns into phase 1 to 25 ns into phase 4, PRE_N low in phase 3. Until 175 ns every plate
+* precharges on the sense line, and plate 3 stands for the one read in period 0.
+* plate 0
+vcsel0 csel0_drive 0 pwl(0 0 174.9n 0 175.1n {vdd} 274.9n {vdd} 275.1n 0 974.9n 0 975.1n {vdd} 1074.9n {vdd} 1075.1n 0 1774.9n 0 1775.1n {vdd} 1874.9n {vdd} 1875.1n 0)
+rcsel0 csel0_drive csel0 500
+vrsel0 rsel0_drive 0 pwl(0 0 424.9n 0 425.1n {vdd} 524.9n {vdd} 525.1n 0 1224.9n 0 1225.1n {vdd} 1324.9n {vdd} 1325.1n 0)
+rrsel0 rsel0_drive rsel0 500
+vsns0 sns0_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 424.9n 0 425.1n {vdd} 574.9n {vdd} 575.1n 0 1224.9n 0 1225.1n {vdd} 1374.9n {vdd} 1375.1n 0)
+rsns0 sns0_drive sns0 500
+vpre0 pre0_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 499.9n {vdd} 500.1n 0 549.9n 0 550.1n {vdd} 1299.9n {vdd} 1300.1n 0 1349.9n 0 1350.1n {vdd})
+rpre0 pre0_n_drive pre0_n 500
+* plate 1
+vcsel1 csel1_drive 0 pwl(0 0 374.9n 0 375.1n {vdd} 474.9n {vdd} 475.1n 0 1174.9n 0 1175.1n {vdd} 1274.9n {vdd} 1275.1n 0)
+rcsel1 csel1_drive csel1 500
+vrsel1 rsel1_drive 0 pwl(0 0 624.9n 0 625.1n {vdd} 724.9n {vdd} 725.1n 0 1424.9n 0 1425.1n {vdd} 1524.9n {vdd} 1525.1n 0)
+rrsel1 rsel1_drive rsel1 500
+vsns1 sns1_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 624.9n 0 625.1n {vdd} 774.9n {vdd} 775.1n 0 1424.9n 0 1425.1n {vdd} 1574.9n {vdd} 1575.1n 0)
+rsns1 sns1_drive sns1 500
+vpre1 pre1_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 699.9n {vdd} 700.1n 0 749.9n 0 750.1n {vdd} 1499.9n {vdd} 1500.1n 0 1549.9n 0 1550.1n {vdd})
+rpre1 pre1_n_drive pre1_n 500
+* plate 2
+vcsel2 csel2_drive 0 pwl(0 0 574.9n 0 575.1n {vdd} 674.9n {vdd} 675.1n 0 1374.9n 0 1375.1n {vdd} 1474.9n {vdd} 1475.1n 0)
+rcsel2 csel2_drive csel2 500
+vrsel2 rsel2_drive 0 pwl(0 0 824.9n 0 825.1n {vdd} 924.9n {vdd} 925.1n 0 1624.9n 0 1625.1n {vdd} 1724.9n {vdd} 1725.1n 0)
+rrsel2 rsel2_drive rsel2 500
+vsns2 sns2_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 824.9n 0 825.1n {vdd} 974.9n {vdd} 975.1n 0 1624.9n 0 1625.1n {vdd} 1774.9n {vdd} 1775.1n 0)
+rsns2 sns2_drive sns2 500
+vpre2 pre2_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 899.9n {vdd} 900.1n 0 949.9n 0 950.1n {vdd} 1699.9n {vdd} 1700.1n 0 1749.9n 0 1750.1n {vdd})
+rpre2 pre2_n_drive pre2_n 500
+* plate 3
+vcsel3 csel3_drive 0 pwl(0 0 774.9n 0 775.1n {vdd} 874.9n {vdd} 875.1n 0 1574.9n 0 1575.1n {vdd} 1674.9n {vdd} 1675.1n 0)
+rcsel3 csel3_drive csel3 500
+vrsel3 rsel3_drive 0 pwl(0 0 224.9n 0 225.1n {vdd} 324.9n {vdd} 325.1n 0 1024.9n 0 1025.1n {vdd} 1124.9n {vdd} 1125.1n 0 1824.9n 0 1825.1n {vdd} 1924.9n {vdd} 1925.1n 0)
+rrsel3 rsel3_drive rsel3 500
+vsns3 sns3_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 224.9n 0 225.1n {vdd} 374.9n {vdd} 375.1n 0 1024.9n 0 1025.1n {vdd} 1174.9n {vdd} 1175.1n 0 1824.9n 0 1825.1n {vdd} 1974.9n {vdd} 1975.1n 0)
+rsns3 sns3_drive sns3 500
+vpre3 pre3_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 299.9n {vdd} 300.1n 0 349.9n 0 350.1n {vdd} 1099.9n {vdd} 1100.1n 0 1149.9n 0 1150.1n {vdd} 1899.9n {vdd} 1900.1n 0 1949.9n 0 1950.1n {vdd})
+rpre3 pre3_n_drive pre3_n 500
 
 * input pulses 5 ns into phase 1, widths at half swing
-* Period 0 settles the bias. Periods 1 to 6 take 0, 0.5, 1, 2, 20 and 40 ns with W4 low,
-* periods 7 and 8 take 0 and 40 ns with W4 high.
+* Periods 0 to 5 capture 0, 0.5, 1, 2, 20 and 40 ns with W4 low, periods 6 and 7 capture 0 and
+* 40 ns with W4 high. Each is read out in the next period.
 vin in_drive 0 pwl(
 + 0 0
-+ {605n-edge/2} 0 {605n+edge/2} {vdd} {605.5n-edge/2} {vdd} {605.5n+edge/2} 0
-+ {805n-edge/2} 0 {805n+edge/2} {vdd} {806n-edge/2} {vdd} {806n+edge/2} 0
-+ {1005n-edge/2} 0 {1005n+edge/2} {vdd} {1007n-edge/2} {vdd} {1007n+edge/2} 0
-+ {1205n-edge/2} 0 {1205n+edge/2} {vdd} {1225n-edge/2} {vdd} {1225n+edge/2} 0
-+ {1405n-edge/2} 0 {1405n+edge/2} {vdd} {1445n-edge/2} {vdd} {1445n+edge/2} 0
-+ {1805n-edge/2} 0 {1805n+edge/2} {vdd} {1845n-edge/2} {vdd} {1845n+edge/2} 0)
++ {405n-edge/2} 0 {405n+edge/2} {vdd} {405.5n-edge/2} {vdd} {405.5n+edge/2} 0
++ {605n-edge/2} 0 {605n+edge/2} {vdd} {606n-edge/2} {vdd} {606n+edge/2} 0
++ {805n-edge/2} 0 {805n+edge/2} {vdd} {807n-edge/2} {vdd} {807n+edge/2} 0
++ {1005n-edge/2} 0 {1005n+edge/2} {vdd} {1025n-edge/2} {vdd} {1025n+edge/2} 0
++ {1205n-edge/2} 0 {1205n+edge/2} {vdd} {1245n-edge/2} {vdd} {1245n+edge/2} 0
++ {1605n-edge/2} 0 {1605n+edge/2} {vdd} {1645n-edge/2} {vdd} {1645n+edge/2} 0)
 rin in_drive in 500
-vw4 w4_drive 0 pwl(0 0 {1525n-edge/2} 0 {1525n+edge/2} {vdd})
+vw4 w4_drive 0 pwl(0 0 {1325n-edge/2} 0 {1325n+edge/2} {vdd})
 rw4 w4_drive w4 500
 
-* cell, loaded by one tap OR input and its wire
-xdut vddtr 0 vbn vbc vctl in cap rden rd pre_n w4 out hesfir_tr
-xor out 0 0 0 0 0 vdd vdd orx sky130_fd_sc_hd__or4_1
-cwire out 0 20f
+* cell with three pool plates, buses loaded as in a tap of 4
+xdut vddtr 0 vbn vbc vctl in capen rden rd w4 csel0 rsel0 sns0 pre0_n out dc dr sense cp rp hesfir_tr
+xplate1 vddtr 0 dc dr sense cp rp csel1 rsel1 sns1 pre1_n hesfir_plate
+xplate2 vddtr 0 dc dr sense cp rp csel2 rsel2 sns2 pre2_n hesfir_plate
+xplate3 vddtr 0 dc dr sense cp rp csel3 rsel3 sns3 pre3_n hesfir_plate
+cwdc dc 0 12f
+cwdr dr 0 12f
+cwsense sense 0 12f
+cwcp cp 0 12f
+cwrp rp 0 12f
 
-.save v(out) v(xdut.pl) v(vbn) v(vbc) i(vddtr)
+* tap line: the idle adder's input gate, the TOUT mux and the wire
+vlow low_drive 0 0
+rlow low_drive low 500
+xadd vdd 0 vbn vbc vctl out low low low low low low low addout hesfir_add
+xtout vdd 0 out low low low low low low low tout hesfir_tout
+cwire out 0 40f
+
+.save v(out) v(sense) v(vbn) v(vbc) i(vddtr)
 .tran 0.05n 2000n
 
 * OUT width in each period
@@ -65,10 +117,10 @@ cwire out 0 20f
 .meas tran idump_cap avg i(vddtr) from=412n to=424n
 .meas tran idump_both avg i(vddtr) from=438n to=449n
 
-* trip delay against the plate ramp extrapolated to VDD/2
-* The plate stops soon after the trip, so the crossing is taken from the straight ramp.
-.meas tran ramp_a find v(xdut.pl) at=460n
-.meas tran ramp_b find v(xdut.pl) at=475n
+* trip delay against the sense-line ramp extrapolated to VDD/2
+* The ramp stops soon after the trip, so the crossing is taken from the straight part.
+.meas tran ramp_a find v(sense) at=460n
+.meas tran ramp_b find v(sense) at=475n
 .meas tran out_fall when v(out)='vdd/2' td=460n fall=1
 
 * bias at the start of capture and of readout, W4 high

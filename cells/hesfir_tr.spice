@@ -1,9 +1,9 @@
-* hesfir_tr: tap time register
-.subckt hesfir_tr VDD VSS VBN VBC VCTL IN CAP RDEN RD PRE_N W4 OUT
+* hesfir_tr: z^-1 multiplier cell, the tap's branches, comparator and first plate
+.subckt hesfir_tr VDD VSS VBN VBC VCTL IN CAPEN RDEN RD W4 CSEL RSEL SNS PRE_N OUT DC DR SENSE CP RP
 
-* plate and precharge
-xcplate PL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
-xmpre PL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles the plate within phase 3 at ss and -40 C, about 5 ns time constant
+* first plate
+* Pool plates join DC, DR, SENSE, CP and RP through the ports.
+xplate VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N hesfir_plate
 
 * capture units, the 4th only with W4
 xmcs1 CS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source
@@ -15,10 +15,9 @@ xmcc3 DC CGA CS3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58
 xmcs4 CS4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source
 xmcc4 DC CGB CS4 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 
-* capture steering pair
-* Both sides are NMOS, so the shared drain sits one VGS below the higher gate in either state
-* and does not move while the plate is near VDD.
-xmcp PL CP DC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small overdrive at 12 uA, little gate charge
+* capture dump
+* Each plate has its own NMOS from DC, so the shared drain sits one VGS below the higher gate
+* in either state and holds no charge of the last plate.
 xmcd VDD CD DC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmcp
 
 * readout units
@@ -43,9 +42,8 @@ xmrc9 DR RG RS9 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 
 xmrs10 RS10 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source
 xmrc10 DR RG RS10 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit cascode
 
-* readout steering pair
-xmrp PL RP DR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps DR above 0.6 V at 30 uA and ss, cascodes stay saturated
-xmrd VDD RDU DR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmrp
+* readout dump
+xmrd VDD RDU DR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the plates' readout steering NMOS
 
 * cascode gate enables, VBC or VSS
 * Each enable is a transmission gate from VBC and a pull-down, so the unit gates stay on VBN.
@@ -62,9 +60,9 @@ xmgrt RG RDENP VBC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xmgrn RG RDENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * enable logic
-xcapn CAP CAPN VDD VSS tr_inv
+xcapn CAPEN CAPN VDD VSS tr_inv
 xcapp CAPN CAPP VDD VSS tr_inv
-xw4n CAP W4 W4N VDD VSS tr_nand2
+xw4n CAPEN W4 W4N VDD VSS tr_nand2
 xw4p W4N W4P VDD VSS tr_inv
 xrdenn RDEN RDENN VDD VSS tr_inv
 xrdenp RDENN RDENP VDD VSS tr_inv
@@ -91,15 +89,16 @@ xmcdb W4P VBC W4P VSS sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.386 as=0.386 pd=3.
 xmcdr RDENP VBC RDENP VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 cascode gates
 
 * capture steering logic
-* Cross-coupled NANDs keep at least one gate of the pair high, so the drain node never floats.
-xgn IN CAP GN VDD VSS tr_nand2
+* Cross-coupled NANDs keep CP or CD high, so the drain node never floats. The selected plate's
+* gate follows CP through its pass gate.
+xgn IN CAPEN GN VDD VSS tr_nand2
 xgp GN GP VDD VSS tr_inv
 xcp GN CD CP VDD VSS tr_nand2
 xcd GP CP CD VDD VSS tr_nand2
 
 * comparator first stage, starved by VCTL
-xmk1p O1 PL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ fixed
-xmk1n O1 PL KS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
+xmk1p O1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ fixed
+xmk1n O1 SENSE KS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
 xmk1s KS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
 
 * second stage
@@ -120,7 +119,7 @@ xsrn SR SRN VDD VSS tr_inv
 xrp SRN RDU RP VDD VSS tr_nand2
 xrd SR RP RDU VDD VSS tr_nand2
 
-* output, its own NOR so the tap OR load stays off the steering path
+* output onto the tap line, its own NOR so the line's load stays off the steering path
 xout TRIP RAN OUT VDD VSS tr_nor2d
 
 * bias decoupling
@@ -129,10 +128,13 @@ xmdn2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps
 xmdc1 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 pF in inversion
 xmdc2 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 pF in inversion
 
-* estimated wire loads
-cwpl PL VSS 10f
+* estimated wire loads to the first plate and the comparator
+* The pool plates' share of these nets is in the top level.
 cwdc DC VSS 3f
 cwdr DR VSS 5f
+cwsn SENSE VSS 3f
+cwcp CP VSS 2f
+cwrp RP VSS 2f
 .ends hesfir_tr
 
 * local gates, minimum size where 25 ns of settling or a few fF of load allow it
@@ -164,7 +166,7 @@ xmna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 xmnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 .ends tr_nor2
 
-* output driver for the tap OR input and about 20 fF of wire
+* output driver for the tap line
 .subckt tr_nor2d A B Y VDD VSS
 xmpa PA A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ rise within 0.3 ns into 25 fF
 xmpb Y B PA VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ rise within 0.3 ns into 25 fF

@@ -1,9 +1,10 @@
-// Self-checking Icarus testbench of hesfir_ctrl: schedule, reset, FRAME skew and CLK runts.
+// Self-checking Icarus testbench of hesfir_ctrl: schedule, plate hand-over, reset, FRAME skew and CLK runts.
 `timescale 1ns / 10ps
 
 module hesfir_ctrl_tb;
 
-    localparam int NUM_TR = 11;
+    localparam int NUM_PLATES = 11;
+    localparam real MIN_GAP_NS = 25.0;
 
     function automatic int tap_of(input int i);
         return i == 0 ? 0 : i < 3 ? 1 : i < 7 ? 2 : 3;
@@ -19,22 +20,24 @@ module hesfir_ctrl_tb;
 
     logic        clk_base, runt = 0, clk, frame = 0, rst_n = 0, ten = 0, test = 0;
     logic [1:0]  tsel = 0;
-    logic        cap1, pre1_n;
-    logic [1:0]  cap2, rden2, pre2_n;
-    logic [3:0]  cap4, rden4, pre4_n;
-    logic        rd, add_pre_n, add_inen, add_rden, add_rd;
+    logic        capen, rden, pre1_n;
+    logic [1:0]  csel2, rsel2, sns2, pre2_n;
+    logic [3:0]  csel4, rsel4, sns4, pre4_n;
+    logic        rd, add_pre_n, add_rden, add_rd;
     logic [3:0]  tout_sel;
-    logic [10:0] tr_cap, tr_rden, tr_pre_n;
+    logic [10:0] plate_csel, plate_rsel, plate_sns, plate_pre_n;
 
     hesfir_ctrl dut (.*);
 
-    // the registers' controls as the top level wires them: a pool-of-2 register of slot s reads in
-    // periods of parity s + 1, a tap 2 register in slots s + 2 and a tap 3 register in slots s + 3
-    assign tr_cap   = {cap4, cap4, cap2, cap1};
-    assign tr_rden  = {rden4[2], rden4[1], rden4[0], rden4[3], rden4[1], rden4[0], rden4[3], rden4[2],
-                       rden2[0], rden2[1], add_inen};
-    assign tr_pre_n = {pre4_n[2], pre4_n[1], pre4_n[0], pre4_n[3], pre4_n[1], pre4_n[0], pre4_n[3], pre4_n[2],
-                       pre2_n[0], pre2_n[1], pre1_n};
+    // plate controls as the top level wires them: tap 0's plate has its selects tied on, plate s of
+    // tap 1 reads in periods of parity s + 1, of tap 2 in slots s + 2 and of tap 3 in slots s + 3
+    assign plate_csel  = {csel4, csel4, csel2, 1'b1};
+    assign plate_rsel  = {rsel4[2], rsel4[1], rsel4[0], rsel4[3], rsel4[1], rsel4[0], rsel4[3], rsel4[2],
+                          rsel2[0], rsel2[1], 1'b1};
+    assign plate_sns   = {sns4[2], sns4[1], sns4[0], sns4[3], sns4[1], sns4[0], sns4[3], sns4[2],
+                          sns2[0], sns2[1], 1'b1};
+    assign plate_pre_n = {pre4_n[2], pre4_n[1], pre4_n[0], pre4_n[3], pre4_n[1], pre4_n[0], pre4_n[3], pre4_n[2],
+                          pre2_n[0], pre2_n[1], pre1_n};
 
     // case settings
     real    reset_release_ns;
@@ -83,8 +86,8 @@ module hesfir_ctrl_tb;
 
     // no output may be unknown once reset is asserted
     task automatic check_known(input string where);
-        logic [52:0] all;
-        all = {tr_cap, tr_rden, tr_pre_n, rd, add_pre_n, add_inen, add_rden, add_rd, tout_sel};
+        logic [59:0] all;
+        all = {capen, rden, plate_csel, plate_rsel, plate_sns, plate_pre_n, rd, add_pre_n, add_rden, add_rd, tout_sel};
         if ($isunknown(all)) begin
             unknown++;
             $display("UNKNOWN at %0t (%s): %b", $time, where, all);
@@ -99,10 +102,53 @@ module hesfir_ctrl_tb;
         end
     endtask
 
-    // which register of each tap captured in each period
+    // hand-over on the shared nodes of taps 1 to 3: capture node, readout node and sense line
+    // Never two plates of a tap on one node, and at least MIN_GAP_NS from the last plate off to the next on.
+    bit          judge_gaps = 0;
+    int          gap_period = -1;
+    logic [3:0]  on_mask[3][4];
+    realtime     last_off[3][4];
+    realtime     min_gap_ns = 1.0e9;
+    int          handovers = 0;
+
+    function automatic logic [10:0] node_controls(input int node);
+        return node == 0 ? plate_csel : node == 1 ? plate_rsel : plate_sns;
+    endfunction
+
+    initial
+        for (int node = 0; node < 3; node++)
+            for (int k = 0; k < 4; k++) begin
+                on_mask[node][k] = '0;
+                last_off[node][k] = -1.0e9;
+            end
+
+    always @(plate_csel or plate_rsel or plate_sns) begin
+        for (int node = 0; node < 3; node++)
+            for (int k = 1; k < 4; k++) begin
+                logic [3:0]  mask;
+                logic [10:0] controls;
+                mask = '0;
+                controls = node_controls(node);
+                for (int j = 0; j < pool_of_tap(k); j++) mask[j] = controls[first_of(k) + j] === 1'b1;
+                if (judge_gaps && $countones(mask) > 1)
+                    check(1'b0, 1'b1, $sformatf("one plate on node %0d of tap %0d (%b on)", node, k, mask), gap_period);
+                // a plate turning off and another turning on in one step is a gap of 0 ns
+                if ((on_mask[node][k] & ~mask) != 0)
+                    last_off[node][k] = $realtime;
+                if ((mask & ~on_mask[node][k]) != 0 && judge_gaps) begin
+                    handovers++;
+                    if ($realtime - last_off[node][k] < min_gap_ns) min_gap_ns = $realtime - last_off[node][k];
+                    check($realtime - last_off[node][k] >= MIN_GAP_NS, 1'b1,
+                          $sformatf("%0.1f ns gap on node %0d of tap %0d", $realtime - last_off[node][k], node, k), gap_period);
+                end
+                on_mask[node][k] = mask;
+            end
+    end
+
+    // which plate of each tap captured in each period
     int captured[4][64];
 
-    // register i reads in period p when it captured in period p - k, k its tap
+    // plate i reads in period p when it captured in period p - k, k its tap
     function automatic logic reads_in(input int i, input int p);
         return p >= tap_of(i) && captured[tap_of(i)][p - tap_of(i)] == i - first_of(tap_of(i));
     endfunction
@@ -113,26 +159,58 @@ module hesfir_ctrl_tb;
         int k;
         int j;
         base = 200 * p + 200;
-        // mid phase 4 of p-1: enables of the coming capture
+        judge_gaps = judge;
+        gap_period = p;
+        // phase 4 of p-1 before the falling edge: nothing selected yet
+        #(base - 30 - $time);
+        check_known("phase 4 early");
+        if (judge) begin
+            check(capen, 1'b0, "capture branches off late in phase 4", p);
+            check(rden, 1'b0, "readout branches off in phase 4", p);
+            for (int i = 1; i < NUM_PLATES; i++) begin
+                check(plate_csel[i], 1'b0, $sformatf("csel %0d off before the falling edge", i), p);
+                check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off in phase 4", i), p);
+            end
+        end
+        // phase 4 of p-1 after the falling edge: selects of the coming capture
         #(base - 20 - $time);
         check_known("phase 4");
-        for (k = 0; k < 4; k++) begin
+        for (k = 1; k < 4; k++) begin
             count = 0;
-            for (j = 0; j < pool_of_tap(k); j++) if (tr_cap[first_of(k) + j] === 1'b1) begin
+            for (j = 0; j < pool_of_tap(k); j++) if (plate_csel[first_of(k) + j] === 1'b1) begin
                 count++;
                 captured[k][p] = j;
             end
-            if (judge) check(count == 1, 1'b1, $sformatf("one capture enable on tap %0d", k), p);
+            if (judge) check(count == 1, 1'b1, $sformatf("one capture select on tap %0d", k), p);
+        end
+        captured[0][p] = 0;
+        if (judge) begin
+            check(capen, 1'b1, "capture branches on from the falling edge in phase 4", p);
+            for (int i = 1; i < NUM_PLATES; i++) check(plate_sns[i], 1'b0, $sformatf("sns %0d off in phase 4", i), p);
+        end
+        // early phase 1: no plate is read yet
+        #(base + 20 - $time);
+        if (judge) begin
+            check(rden, 1'b0, "readout branches off early in phase 1", p);
+            for (int i = 1; i < NUM_PLATES; i++) begin
+                check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off early in phase 1", i), p);
+                check(plate_sns[i], 1'b0, $sformatf("sns %0d off early in phase 1", i), p);
+            end
         end
         // mid phase 1
         #(base + 40 - $time);
         check_known("phase 1");
-        for (k = 0; k < 4; k++)
-            for (j = 0; j < pool_of_tap(k); j++)
-                if (judge) check(tr_cap[first_of(k) + j], j == captured[k][p], $sformatf("cap tap %0d slot %0d", k, j), p);
         if (judge) begin
+            check(capen, 1'b1, "capture branches on in phase 1", p);
+            check(rden, 1'b1, "readout branches on from mid phase 1", p);
+            for (k = 1; k < 4; k++)
+                for (j = 0; j < pool_of_tap(k); j++)
+                    check(plate_csel[first_of(k) + j], j == captured[k][p], $sformatf("csel tap %0d slot %0d", k, j), p);
+            for (int i = 0; i < NUM_PLATES; i++) begin
+                check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d from mid phase 1", i), p);
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d from mid phase 1", i), p);
+            end
             check(add_pre_n, 1'b0, "adder precharge in phase 1", p);
-            check(add_inen, 1'b1, "adder input enable from mid phase 1", p);
             check(rd, 1'b0, "rd low in phase 1", p);
         end
         // mid phase 2
@@ -141,47 +219,63 @@ module hesfir_ctrl_tb;
         if (judge) begin
             check(rd, 1'b1, "rd high in phase 2", p);
             check(add_pre_n, 1'b1, "adder precharge off in phase 2", p);
-            for (int i = 0; i < NUM_TR; i++)
-                check(tr_rden[i], reads_in(i, p), $sformatf("rden of register %0d", i), p);
+            check(capen, 1'b1, "capture branches on until mid phase 2", p);
+            for (int i = 0; i < NUM_PLATES; i++) begin
+                check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d", i), p);
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d", i), p);
+                check(plate_pre_n[i], 1'b1, $sformatf("no precharge of plate %0d in phase 2", i), p);
+            end
         end
-        // just after mid phase 2: capture enables are off again
+        // just after mid phase 2: capture branches and selects are off again
         #(base + 80 - $time);
-        if (judge) for (int i = 0; i < NUM_TR; i++) check(tr_cap[i], 1'b0, $sformatf("cap %0d off after mid phase 2", i), p);
+        if (judge) begin
+            check(capen, 1'b0, "capture branches off after mid phase 2", p);
+            for (int i = 1; i < NUM_PLATES; i++) check(plate_csel[i], 1'b0, $sformatf("csel %0d off after mid phase 2", i), p);
+        end
         // mid phase 3
         #(base + 120 - $time);
         check_known("phase 3");
         if (judge) begin
             check(rd, 1'b0, "rd low in phase 3", p);
+            check(rden, 1'b1, "readout branches on until mid phase 3", p);
             check(add_rd, 1'b1, "adder readout in phase 3", p);
             check(add_rden, 1'b1, "adder readout enable from mid phase 2", p);
-            for (int i = 0; i < NUM_TR; i++) begin
-                check(tr_pre_n[i], !reads_in(i, p), $sformatf("precharge of register %0d", i), p);
-                check(tr_rden[i], reads_in(i, p), $sformatf("rden of register %0d until mid phase 3", i), p);
+            for (int i = 0; i < NUM_PLATES; i++) begin
+                check(plate_pre_n[i], !reads_in(i, p), $sformatf("precharge of plate %0d", i), p);
+                check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d until mid phase 3", i), p);
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d through its precharge", i), p);
             end
+        end
+        // after mid phase 3: the readout node is free, the sense line still on its plate
+        #(base + 130 - $time);
+        if (judge) begin
+            check(rden, 1'b0, "readout branches off after mid phase 3", p);
+            for (int i = 1; i < NUM_PLATES; i++) check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off after mid phase 3", i), p);
         end
         // mid phase 4
         #(base + 170 - $time);
         check_known("phase 4 late");
         if (judge) begin
             check(add_rd, 1'b1, "adder readout in phase 4", p);
-            check(add_inen, 1'b0, "adder inputs off in phase 4", p);
-            for (int i = 0; i < NUM_TR; i++) begin
-                check(tr_pre_n[i], 1'b1, $sformatf("hold of register %0d in phase 4", i), p);
-                check(tr_rden[i], 1'b0, $sformatf("rden %0d off in phase 4", i), p);
+            for (int i = 0; i < NUM_PLATES; i++) begin
+                check(plate_pre_n[i], 1'b1, $sformatf("hold of plate %0d in phase 4", i), p);
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d until mid phase 4", i), p);
             end
         end
     endtask
 
     initial begin
-        // right after the start reset is asserted: everything known and precharging
+        // right after the start reset is asserted: everything known, every plate precharging on its sense line
         #2;
         check_known("reset");
-        check(&(~tr_pre_n), 1'b1, "all registers precharge in reset", -1);
-        check(|{tr_cap, tr_rden, rd, add_rd}, 1'b0, "nothing enabled in reset", -1);
-        // the schedule holds once every tap has read a register captured after alignment; a runt costs
+        check(&(~plate_pre_n), 1'b1, "all plates precharge in reset", -1);
+        check(&plate_sns, 1'b1, "all sense switches on in reset", -1);
+        check(|{capen, rden, plate_csel[10:1], plate_rsel[10:1], rd, add_rd}, 1'b0, "nothing enabled in reset", -1);
+        // the schedule holds once every tap has read a plate captured after alignment; a runt costs
         // its period plus the pipeline
         for (int p = 0; p < periods; p++)
             check_period(p, p >= 5 && !(runt_period >= 0 && p >= runt_period && p <= runt_period + 4));
+        judge_gaps = 0;
         // TOUT selection
         ten = 1;
         tsel = 2;
@@ -192,8 +286,12 @@ module hesfir_ctrl_tb;
         #1 check(tout_sel == 4'b0000, 1'b1, "tout_sel off in test", periods);
         // reset asserted mid-period precharges at once
         #7 rst_n = 0;
-        #0.5 check(&(~tr_pre_n), 1'b1, "asynchronous precharge on reset", periods);
+        #0.5 check(&(~plate_pre_n), 1'b1, "asynchronous precharge on reset", periods);
+        check(&plate_sns, 1'b1, "sense switches on at once in reset", periods);
         check_known("reset again");
+        check(handovers > 0, 1'b1, "hand-overs were judged", periods);
+        $display("handovers = %0d", handovers);
+        $display("min_gap_ns = %0.1f", min_gap_ns);
         $display("checks = %0d", checked);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
