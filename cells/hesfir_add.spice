@@ -38,6 +38,13 @@ xplate PLATE GP D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdump VDD GD D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xplate, so the drain sits at one level in both states
 .ends hesfir_add_steer
 
+* one comparator first-stage slice, the tap comparator's first stage starved by VCTL
+.subckt hesfir_add_slice VDD VSS VCTL IN O1
+xmp1 O1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ as in hesfir_tr
+xmn1 O1 IN NS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in hesfir_tr
+xmns NS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in hesfir_tr
+.ends hesfir_add_slice
+
 .subckt hesfir_add VDD VSS VBN VBC VCTL T0 T1 T2 T3 INEN RDEN RD PRE_N OUT
 
 * plate, two 1 pF halves
@@ -137,16 +144,26 @@ xurh VSS VBN CGR DR hesfir_add_unit
 xuri VSS VBN CGR DR hesfir_add_unit
 xurj VSS VBN CGR DR hesfir_add_unit
 
-* comparator first stage
-xmp1 O1 PLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ fixed
-xmn1 O1 PLATE NS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
-xmns NS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed
+* comparator first stage, eight slices in parallel
+* The plate crosses the trip at only about 8 V/us, so the first stage's noise is shared out
+* over eight slices. Each slice copies the tap comparator's first stage exactly, which keeps
+* the trip point on the one replica that sets VCTL.
+xslicea VDD VSS VCTL PLATE O1 hesfir_add_slice
+xsliceb VDD VSS VCTL PLATE O1 hesfir_add_slice
+xslicec VDD VSS VCTL PLATE O1 hesfir_add_slice
+xsliced VDD VSS VCTL PLATE O1 hesfir_add_slice
+xslicee VDD VSS VCTL PLATE O1 hesfir_add_slice
+xslicef VDD VSS VCTL PLATE O1 hesfir_add_slice
+xsliceg VDD VSS VCTL PLATE O1 hesfir_add_slice
+xsliceh VDD VSS VCTL PLATE O1 hesfir_add_slice
 
 * first-stage band limit
-* Each fF on O1 narrows the noise band and adds trip delay. Past about 20 fF the O1 time
-* constant outlasts the ramp's pass through the trip, so more lowers the .noise figure but
-* not the real jitter.
-xcband O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF, noise band down to a quarter, d_A 2.8 ns at tt
+* Each fF on O1 narrows the noise band and adds trip delay, most at ss. Keep the O1 time
+* constant well inside the ramp's pass through the trip, or .noise overstates what it buys.
+xcbanda O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
+xcbandb O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
+xcbandc O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
+xcbandd O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
 
 * two inverters
 xo2p O2 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on O1
