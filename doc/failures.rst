@@ -41,12 +41,77 @@ Slow trip
 
 Adder comparator noise
    The first noise estimate gave 95.6 ps at tt and 121.8 ps at ss against 80 ps, almost all from
-   the adder's comparator. Its first stage has about 0.66 mV rms of input noise over some 300 MHz,
-   and the adder's plate crosses the trip at only 7.9 V/us. A 4.5 fF MIM on the first-stage output
-   cuts the band to a quarter: 73.7 ps at tt, 60.3 at ff, but still 93.3 at ss, where the other
-   parts alone add up to 65 ps and flicker noise below 1 MHz gives 44 ps that no band limit
-   removes. It also raised d_A to 2.8 ns at tt and 8.1 ns at ss. A transient check with injected
-   noise showed that the .noise method overstates the gain of band limits beyond about 20 fF.
+   the adder's comparator, because the adder's plate crosses the trip at only about 8 V/us. A
+   4.5 fF MIM on the first-stage output cut the band to a quarter and gave 73.7 ps at tt, 60.3 at
+   ff and 93.3 at ss, with d_A at 2.8 ns at tt and 8.1 ns at ss. A .noise breakdown by device of
+   the adder alone with VCTL held quiet (scratch deck, tt, schematic) put 82 % of the first stage's
+   output noise in the VCTL starving device, about half of it flicker, which no band limit removes.
+
+   The first stage is now eight slices in parallel, each an exact copy of the tap comparator's
+   first stage, with 18 fF of MIM on O1 (4.5 fF for each pair of slices). Every noise source is
+   copied eight times while the transconductance grows eightfold, so the input noise power falls
+   by about eight. With the plate held at VDD/2, the adder's O1 sits within 1 uV of the replica's,
+   so the one replica loop still sets the trip. The figures below are from ``noise`` and
+   ``addblk`` at each corner (``signoff sim``, schematic), except d_A before the change at ss,
+   which is from a scratch copy of ``addblk`` on the single stage.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Input noise
+        - Comparator part
+        - Adder stage
+        - Output
+        - d_A
+      * - tt
+        - 0.182 mV (0.409 before)
+        - 24.0 ps (51.5 before)
+        - 44.1 ps
+        - 59.0 ps
+        - 1.75 ns (2.82 before)
+      * - ss
+        - 0.189 mV
+        - 29.5 ps
+        - 49.5 ps
+        - 72.5 ps
+        - 5.75 ns (8.09 before)
+      * - ff
+        - 0.175 mV
+        - 19.3 ps
+        - 39.6 ps
+        - 50.8 ps
+        - not run
+
+   The slices add about 86 fF to the plate at 1 MHz, mostly gate and Miller capacitance, so the
+   slope at the trip falls by 4 % and the adder's readout ramp at 40 ns input lengthens from 66.9 to
+   71.7 ns at tt, which raises the readout branch's part from 29.6 to 31.1 ps. The adder gain is
+   unchanged (gsum 2.7926 against 2.7918 at tt, 2.7851 against 2.7878 at ss, ``addblk``). The
+   zero-input width of ``addblk`` moved from 31.26 to 32.43 ns at tt and from 44.91 to 44.34 ns at
+   ss. After the trip the slices conduct until the next precharge, so the whole filter's supply
+   current rose from 198.5 to 224.1 uA at tt (``supply``). A transient check with injected noise had
+   shown that .noise overstates what a band limit buys once the O1 time constant nears the ramp's
+   pass through the trip (beyond about 20 fF on the single stage). The eight slices have twice the
+   bandwidth of the single stage with 4.5 fF (92 against 46 MHz at tt), so the estimate stays on the
+   safe side of that.
+
+Adder comparator without a band limit
+   Eight slices with nothing on O1 gave 0.305 mV at tt and 0.307 mV at ss (scratch ``.noise`` deck
+   of the adder alone, schematic), well above the 0.2 mV budget, because O1's bandwidth rose to
+   317 MHz at tt and the thermal part grew with it. d_A was 2.66 ns at ss. Four 4.5 fF MIMs bring
+   the bandwidth back to 92 MHz.
+
+Adder trip delay at ss
+   With eight slices, d_A within 3 ns and 0.2 mV of input noise cannot both be had at ss: no band
+   limit gives 2.66 ns and 0.31 mV, 18 fF gives 5.75 ns and 0.19 mV, and a 3.6 um square MIM gives
+   6.23 ns and 0.18 mV (scratch copy of ``addblk`` and the scratch ``.noise`` deck at ss,
+   schematic). More slices would meet both, but every slice conducts from the trip until the next
+   precharge, because the plate stays at the trip level. A scratch copy of ``addblk`` with a supply
+   measure read 73.3 uA with one slice, 85.0 with four, 100.3 with eight and 130.1 with sixteen
+   (tt), so sixteen slices would take the whole filter close to the 260 uA limit. We kept eight
+   slices and 18 fF, so the noise row holds at every corner, and d_A at ss stays on the pending list
+   (5.75 ns, from 8.1). A switch that pulls the plate to VSS after the trip would remove that
+   current and allow more slices, but it is not built.
 
 Mux delay differing by tap
    A NAND2 + NAND4 selection for TOUT gave a delay that depended on the stack position, and the
@@ -105,6 +170,14 @@ Tap-gain spread over mismatch samples
    ``--samples 3``). The zero-input pattern is 176 to 923 ps rms, which the comparators' small
    first-stage devices explain in part (about 11 mV of trip offset for the 0.55 x 0.5 um PMOS). The
    gain spread is still being traced.
+
+Adder branch gains and the time step
+   While the adder's comparator was changed, ``addblk`` moved its branch gains g0 to g3 by up to
+   0.45 % between first stages (0.6948 against 0.6979 at tt), while gsum stayed within 0.1 %. A
+   scratch copy of ``addblk`` with a 0.02 ns step cap gave 0.6961 for the single stage and 0.6976
+   for the eight slices (tt, schematic), the opposite sign. At the deck's 0.1 ns cap the branch
+   gains carry about 0.4 % of step error (30 ps over the 12 ns step), so a comparator change is
+   judged on gsum and on the fine-step run.
 
 Measures printed twice
    A ``run`` inside ``.control`` after ``.tran`` printed every ``param=`` measure a second time as
