@@ -93,7 +93,7 @@ xmcdr RDENP VBC RDENP VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24
 * gate follows CP through its pass gate.
 xgn IN CAPEN GN VDD VSS tr_nand2
 xgp GN GP VDD VSS tr_inv
-xcp GN CD CP VDD VSS tr_nand2
+xcp GN CD CP VDD VSS tr_nand2x2
 xcd GP CP CD VDD VSS tr_nand2
 
 * comparator first stage, starved by VCTL
@@ -149,6 +149,14 @@ xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 xmna Y A NA VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stack of two
 xmnb NA B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stack of two
 .ends tr_nand2
+
+* CP drives every plate's pass gate and the pool bus
+.subckt tr_nand2x2 A B Y VDD VSS
+xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice tr_nand2 for the pool's pass gates and bus
+xmpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice tr_nand2
+xmna Y A NA VSS sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ twice tr_nand2
+xmnb NA B VSS VSS sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ twice tr_nand2
+.ends tr_nand2x2
 
 .subckt tr_nand3 A B C Y VDD VSS
 xmpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the inverter

@@ -94,10 +94,11 @@ Second review
      - Unit mismatch in the readout branches and comparators of pooled registers makes a
        period-4 pattern of about 156 ps rms at zero input, above the 80 ps noise figure, and no
        row sees it.
-     - still open
-     - The ``mm`` bench prints the zero-input pattern of every mismatch sample, and the project's
-       own row ``pattern_mismatch`` holds it to 80 ps. Sharing one set of branches and one
-       comparator per tap is not built; it would change the drawn core.
+     - built, not yet rerun
+     - Each tap now has one capture branch, one readout branch and one comparator, shared by its
+       plates (hesfir_plate), so the pattern over the slots comes from the plates and their
+       switches alone. The ``mm`` bench prints the zero-input pattern of every mismatch sample,
+       and the project's own row ``pattern_mismatch`` holds it to 80 ps.
      - ``mm``, 20 seeded samples at tt; row ``pattern_mismatch``
    * - 2
      - FRAME changes on the CLK edge that samples it, so skew can shift the filter by one phase.
@@ -121,6 +122,24 @@ Second review
    * - 5
      - The start-up and loop benches left out the cells that load the bias lines.
      - fixed
-     - Both benches carry all 11 tap registers and the adder, with their decoupling and gates, on
-       VBN, VBC and VCTL.
+     - Both benches carry the four tap cells and the adder, with their decoupling and gates, on
+       VBN, VBC and VCTL. The pool plates do not touch these lines.
      - ``loop``, ``startup``
+   * - 6
+     - A capture bus shared by a tap's plates is left at the last plate's voltage and passes about
+       2 % of one sample into the next.
+     - fixed
+     - There is no capture bus. Each plate has its own capture and readout steering NMOS from the
+       branch's shared drain, which sits one VGS below the higher steering gate, and the sense line
+       is precharged with the plate it last read.
+     - ``trcap`` runs one cell with three pool plates; ``mm`` (outputs after the impulse return to
+       the zero-input width) is not rerun yet.
+   * - 7
+     - Two plate selects overlapping by a fraction of a ns at a hand-over short two plates through
+       the sense line.
+     - fixed
+     - A plate's switches turn off on one CLK edge and the next plate's turn on at a later edge,
+       at least 50 ns apart.
+     - ``ctrlsim`` times every hand-over on the capture node, readout node and sense line of taps
+       1 to 3 against 25 ns; the whole-filter run with the switch gates saved at ss and ff is not
+       made yet.

@@ -53,6 +53,22 @@ Mux delay differing by tap
    width error reached 0.18 ns at ss; a 63 um PMOS at 0.15 um also leaked 3 uA at ff. The mux is
    now transmission gates with an even taper and 0.18 um devices.
 
+Sense switch at the corners
+   The sense switch is a standard 0.84/1.68 um transmission gate. Near VDD/2 at ss and -40 C the
+   body effect leaves both devices weak, so the sense line trails the ramp: ``trcap`` reads
+   t_T = 38.3 ns and d_T = 3.19 ns at ss. A low-threshold gate of twice the width gave 34.7 ns and
+   2.59 ns there, but at ff and 85 C the zero-input widths of the four plates spread by 1.5 ns and
+   a4 read 0.348 (``trcap``, a scratch copy of the cells with the larger CP NAND below as well). Most
+   likely its off-state leakage lets each held plate follow the sense line down while the other
+   plates are read. The standard gate stays. The gains do not depend on the lag, because the charge
+   is the same.
+
+Short captures lost on the plate gate
+   With the pool's pass gates and about 14 fF of bus on CP, a 0.5 ns input captured 4.0 fC less than
+   its width predicts at ss and 1.0 fC at tt (``trcap``), where the cell with its own plate lost
+   0.18 fC at tt. The slower edge on CP is the likely cause, not traced in the waveforms. A NAND of
+   twice the size for CP brings the worst of 0.5, 1 and 2 ns to 0.35 fC at ss and 1.08 fC at ff.
+
 Bias and trip-point loop
 ------------------------
 
@@ -119,3 +135,10 @@ Controller outputs on one net
    subcircuit cannot express; the first attempt added 63 buffers and made the controller 40 %
    slower to simulate. The controller now outputs each decoded control once per pool slot, and the
    top level fans it out; the netlist writer refuses ports on one net.
+
+Hand-over check blind to a swap in one step
+   The first hand-over check of the controller's testbench counted the plates switched onto each
+   shared node and timed the gap from the count falling to zero to its rising again. A select moved
+   from one plate to the next in a single register update never lets the count reach zero, so a
+   0 ns gap passed. The check now compares the set of plates on the node, so any plate turning on
+   is timed from the last one turning off, and a mutant with that swap fails it.

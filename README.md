@@ -15,29 +15,32 @@ and one bias, so they do not depend on process, supply, temperature or the capac
 ## Block diagram
 
 ```
-             +-- tap 0: 1 time register  --OR-- T0 --+
- IN --buf--+-+-- tap 1: 2 time registers --OR-- T1 --+
-           | +-- tap 2: 4 time registers --OR-- T2 --+-- time adder ------------ OUT
-           | +-- tap 3: 4 time registers --OR-- T3 --+
-           |                                   T0..T3 -- 4:1 mux, driver ------ TOUT
- IREF -- cascode mirror (VBN, VBC) -- replica trip-point loop (VCTL) -> every register and the adder
- CLK, FRAME, RSTN, TEN, TSEL, TEST -- controller (sky130_fd_sc_hd) -> enables, readout and precharge levels
+             +-- tap 0: branches, comparator, 1 plate  -- T0 --+
+ IN --buf--+-+-- tap 1: branches, comparator, 2 plates -- T1 --+
+           | +-- tap 2: branches, comparator, 4 plates -- T2 --+-- time adder ------------ OUT
+           | +-- tap 3: branches, comparator, 4 plates -- T3 --+
+           |                                     T0..T3 -- 4:1 mux, driver ------ TOUT
+ IREF -- cascode mirror (VBN, VBC) -- replica trip-point loop (VCTL) -> every tap and the adder
+ CLK, FRAME, RSTN, TEN, TSEL, TEST -- controller (sky130_fd_sc_hd) -> enables, plate selects, precharges
 ```
 
-A tap register of tap k captures x[n] in phase 1 of period n and reads it onto T_k in phase 2 of
-period n + k; taps 1 to 3 own pools of 2, 4 and 4 registers that take turns, so no sample is passed
-along a delay line. The adder integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so
-OUT is a pulse of width O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input
-width in the CI run, schematic: 27.6 ns at tt, 36.7 ns at ss, 20.5 ns at ff).
+Each tap has one capture branch, one readout branch and one comparator, and a pool of plates
+that take turns on them (1, 2, 4 and 4 plates for taps 0 to 3). The plate of slot n mod P captures
+x[n] in phase 1 of period n and is read onto T_k in phase 2 of period n + k, so no sample is passed
+along a delay line and the plates of a tap differ only by their capacitors and switches. The adder
+integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so OUT is a pulse of width
+O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run,
+schematic: 27.6 ns at tt, 36.7 ns at ss, 20.5 ns at ff, measured before the plates were pooled).
 
 | Cell | File | Function |
 |---|---|---|
-| hesfir_tr | cells/hesfir_tr.spice | time register: 1 pF MIM, precharge, capture branch of 3 or 4 units, readout branch of 10 units, comparator |
+| hesfir_tr | cells/hesfir_tr.spice | z^-1 multiplier cell: capture branch of 3 or 4 units, readout branch of 10 units, both steered with a dump, comparator, first plate |
+| hesfir_plate | cells/hesfir_plate.spice | pool plate: 1 pF MIM, precharge, its own capture and readout steering NMOS, sense switch onto the comparator input |
 | hesfir_add | cells/hesfir_add.spice | time adder: 2 pF MIM, four input branches of 7 units, readout branch of 10 units, comparator |
 | hesfir_cmpbias | cells/hesfir_cmpbias.spice | replica of the comparators' first stage, error amplifier against a resistor divider, VCTL |
 | hesfir_bias | cells/hesfir_bias.spice | cascode NMOS mirror from IREF: VBN and VBC |
 | hesfir_tout | cells/hesfir_tout.spice | 4:1 selection of T0..T3 and a driver into 2 pF |
-| hesfir_ctrl | rtl/hesfir_ctrl.sv | phase and slot registers, FRAME alignment, register controls; synthesised to sky130_fd_sc_hd |
+| hesfir_ctrl | rtl/hesfir_ctrl.sv | phase and slot registers, FRAME alignment, branch enables and plate controls; synthesised to sky130_fd_sc_hd |
 | hesfir | cells/hesfir.spice | top level |
 
 ## Ports
@@ -62,10 +65,22 @@ run it 1 ns early and 1 ns late.
 
 Every row of the specification with its figure at typical (tt, 1.8 V, 27 C). All figures come from
 the schematic (no layout exists yet), from the bench named in the Run column as run by
-`signoff run signoff/hesfir.toml` in a CI run of this version (.ci/run in a fresh clone, 74 minutes);
-the last column gives the verdict over tt, ss and ff. Mismatch rows are 20 seeded samples at tt. The
-noise row is an estimate from .noise, as the specification asks. Everything not met is listed, with
-its figure and reason, in `signoff/pending`.
+`signoff run signoff/hesfir.toml` in a CI run of the version before the pooled plates (.ci/run in a
+fresh clone, 74 minutes); the last column gives the verdict over tt, ss and ff. Mismatch rows are 20
+seeded samples at tt. The noise row is an estimate from .noise, as the specification asks.
+Everything not met is listed, with its figure and reason, in `signoff/pending`.
+
+The taps were rebuilt on pooled plates (one set of branches and one comparator per tap) after that
+CI run, and the rows below have not been rerun as a whole since. The runs made on the pooled plates
+so far, all schematic with `signoff sim`, are these:
+
+| Run | Corner | Figures |
+|---|---|---|
+| trcap | tt | a3 = 0.3001, a4 = 0.3994, t_T = 32.7 ns, d_T = 1.18 ns, capture charge at most 0.61 fC |
+| trcap | ss | a3 = 0.3001, a4 = 0.3998, t_T = 38.3 ns, d_T = 3.19 ns, capture charge at most 0.35 fC |
+| trcap | ff | a3 = 0.2996, a4 = 0.3978, t_T = 31.2 ns, d_T = 0.75 ns, capture charge at most 1.08 fC |
+| step | tt | step rows 13.77, 15.27, 15.27, 13.77 ns, zero-input width 25.30 ns (before CP's NAND was doubled) |
+| loop | tt | phase margin 80.5 deg |
 
 | Row | What | Limit | tt | Run | At every corner |
 |---|---|---|---|---|---|
