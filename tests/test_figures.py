@@ -129,14 +129,16 @@ def test_mismatch_errors_and_pattern():
 
 
 def test_a_failed_measure_is_refused():
-    text = filtered(sequences.DCGAIN).replace("y9                  =  ", "y9 = failed #")
+    late = f"y{sequences.DCGAIN.high_periods[-1]}"
+    text = filtered(sequences.DCGAIN).replace(f"{late}                  =  ", f"{late} = failed #")
     with pytest.raises(figures.MissingWidth):
         figures.dcgain(figures.read_widths(text))
 
 
 def test_a_missing_width_is_refused():
-    text = "\n".join(line for line in filtered(sequences.STEP).split("\n") if not line.startswith("y12 "))
-    with pytest.raises(figures.MissingWidth, match="y12"):
+    late = f"y{sequences.STEP.step_period + 2}"
+    text = "\n".join(line for line in filtered(sequences.STEP).split("\n") if not line.startswith(f"{late} "))
+    with pytest.raises(figures.MissingWidth, match=late):
         figures.step(figures.read_widths(text))
 
 
