@@ -24,7 +24,7 @@ class Bench:
     about: str = ""
     tap_lines: list = field(default_factory=list)   # periods whose T_k and TOUT widths are printed
     frame_skew_ns: float = 0.0                       # FRAME edges against the CLK edges
-    top: str = "hesfir_cosim"                        # the controller in Verilator; "hesfir" has its transistors
+    top: str = "hesfir_cosim"                        # the controller in Icarus; "hesfir" has its transistors
 
     @property
     def periods(self):
@@ -99,8 +99,9 @@ class ToutBench(Bench):
 def tout_bench():
     inputs = [0.0] + [10.0 if period % 2 else 40.0 for period in range(1, 10)]
     selected = {period: (period - 2) // 2 for period in range(2, 10)}
+    # TOUT's selects are held low in the co-simulated controller, so this bench runs its transistors
     return ToutBench("tout", inputs, [], "each tap on TOUT in turn", tap_lines=list(range(2, 10)),
-                     selected=selected, measured_periods=list(range(2, 10)))
+                     selected=selected, measured_periods=list(range(2, 10)), top="hesfir")
 
 
 @dataclass

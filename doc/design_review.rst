@@ -143,3 +143,79 @@ Second review
      - ``ctrlsim`` times every hand-over on the capture node, readout node and sense line of taps
        1 to 3 against 25 ns; the whole-filter run with the switch gates saved at ss and ff is not
        made yet.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole filter was reviewed against the specification and the plan once it ran
+at typical. The plan's second round of findings (pooled plates on shared branches) is folded in
+here where the first cut did not already cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case
+     - Status
+     - What was done
+     - Test or run
+   * - 1
+     - Whole-filter widths moved with the transient settings by up to 1.8 ns, because a
+       comparator trip that falls between breakpoints is stepped over: its inner nodes hold a few
+       fC, under the default charge tolerance, so truncation-error control does not see them.
+     - fixed in the settings
+     - The whole-filter decks set chgtol = 1e-16 C, which puts those nodes under
+       truncation-error control, with a 2 ns step cap (see :doc:`convergence`).
+     - ``make convergence`` (the step bench at tt and ss against settings four times tighter),
+       outside CI; the short impulse decks recorded in :doc:`convergence`.
+   * - 2
+     - CI took 74 minutes on 8 cores and would not land on 2.
+     - open
+     - The long benches run the synthesised controller in Icarus through d_cosim, the sequences
+       start in period 1, and the gain bench fits all taps to one mixed sequence.
+     - :doc:`ci_time`, with the measured figures of the last whole CI run.
+   * - 3
+     - Per-register branches and comparators made a 176 to 923 ps pattern over the pool slots.
+     - built
+     - One capture branch, one readout branch and one comparator per tap, shared by its plates
+       (hesfir_plate). No node carries a plate's voltage into the next capture, and a plate's
+       switches turn off at least 50 ns before the next plate's turn on.
+     - ``mm`` (pattern over the slots), ``step`` (``return_ps``, the output four periods after
+       the 30 ns sample against the pedestal's, row ``step_return``), ``ctrlsim`` (hand-over
+       gaps)
+   * - 4
+     - Output noise was 93.3 ps at ss, almost all from the adder's comparator.
+     - fixed
+     - The adder's first stage is eight copies of the tap comparator's first stage with an 18 fF
+       band limit, so the one replica's VCTL still sets its trip point.
+     - ``noise`` at tt, ss and ff
+   * - 5
+     - Tap 0 and tap 3 gains and mismatch were measured with the step sensitivity of case 1.
+     - re-measured in CI
+     - No circuit was changed for them before the settings were fixed.
+     - ``gain``, ``mm``
+   * - 6
+     - TOUT width error of 0.341 ns at ss, against 0.03 ns for the cell alone.
+     - open
+     - The tap ORs are gone; the trace with both widths at one threshold on one kind of load is
+       not done yet.
+     - ``tout``
+   * - 7
+     - d_T of 2.47 ns at ss and O of 36.7 ns at ss.
+     - open
+     - d_T is 3.19 ns at ss on the pooled plates and d_A 5.75 ns; both are on the pending list.
+       The crossings are not built.
+     - ``trcap``, ``addblk``; ``make crossings`` is pending.
+   * - 8
+     - A random sequence differed from the ideal filter by 0.13 to 0.44 ns rms, with a constant
+       offset at tt.
+     - partly covered
+     - The gain bench fits the taps and the offset to a mixed sequence and prints the residual
+       (``fit_rms_ps``) and the offset against the zero-input width (``offset_ns``).
+     - ``gain``
+   * - 9
+     - The schematic pool plates lack the plate-node capacitance of the drawn first plate.
+     - open
+     - hesfir_plate carries an estimated 10 fF; the extracted figure waits for the drawn core.
+     - pending row ``drawn_core``

@@ -164,21 +164,21 @@ Benches and tools
 
 Timestep sensitivity of the whole filter
    Tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap against 19.3 ns at
-   0.05 ns, default reltol, ``trcap`` at tt), and the whole filter's zero-input width read 26.8,
-   28.2 and 30.2 ns at caps of 0.5, 2 and 1 ns (``dcgain`` at tt). Fast internal switching inside a
-   long step was not caught by the truncation-error control. In ``trcap``, reltol = 1e-4 with
-   trtol = 1 gives the same widths within 15 ps for caps from 1 to 5 ns. In the whole filter the
-   same setting still moved single output widths by up to 2 ns between caps of 2 and 5 ns and cost
-   85 s of CPU a period, so the whole-filter decks use reltol = 1e-4 with a 0.5 ns cap (50 s a
-   period). With it the zero-input widths agree within 60 ps with the 1 ns cap, but widths after a
-   nonzero input still differ by up to 0.75 ns. This is open: the tap-gain, mismatch and notch
-   figures of the whole filter carry that uncertainty (``notchtr`` read 43.8 dB with a 1 ns cap and
-   56.3 dB with 0.5 ns).
+   0.05 ns, default reltol, ``trcap`` at tt), and whole-filter widths after a nonzero input still
+   moved by up to 0.75 ns at reltol = 1e-4 and a 0.5 ns cap. The cause is the comparators' inner
+   nodes, which hold only a few fC. Below the default chgtol of 10 fC the truncation-error control
+   ignores them, so a trip that falls between breakpoints is stepped over at whatever step the
+   plate's linear ramp allows. chgtol = 1e-16 C puts them under control, and the result no longer
+   depends on the step cap (the review's runs of the first cut: +1 ps at a 2 or a 10 ns cap, tt).
+   It costs more CPU per period, so the whole-filter benches were shortened (see :doc:`ci_time`).
 
 Input cost in the whole filter
-   In the whole filter a nonzero input gives about 0.5 ns less output than the tap gains predict
+   In the whole filter a nonzero input gave about 0.5 ns less output than the tap gains predict
    (``step`` and ``dcgain`` at tt), which neither ``trcap`` (0.03 ns) nor the input buffer alone
-   (19 ps) shows. Its cause is not found yet; it may be the timestep sensitivity above.
+   (19 ps) showed. It was the timestep sensitivity above: at chgtol = 1e-16 C a 30 ns impulse
+   gave tap responses within 0.12 ns of the nominal ones, where reltol = 1e-4 with a 0.5 ns cap
+   gave them up to 0.30 ns short (a scratch impulse deck of the first cut through ``signoff sim``
+   at tt, schematic).
 
 Tap-gain spread over mismatch samples
    The whole-filter ``mm`` run gives 3-sigma tap errors of 4.8 to 9.1 %, while the register and the
@@ -215,3 +215,12 @@ Hand-over check blind to a swap in one step
    from one plate to the next in a single register update never lets the count reach zero, so a
    0 ns gap passed. The check now compares the set of plates on the node, so any plate turning on
    is timed from the last one turning off, and a mutant with that swap fails it.
+
+Controller model stalled in Icarus
+   The whole-filter benches run the synthesised controller in Icarus through ngspice's d_cosim. With
+   the pooled plates the controller has 35 outputs, and every run stalled at time zero. A test
+   module showed the limit: 32 outputs ran, 33 stalled. Verilator through vlnggen ran 35 outputs but
+   lost the bits above 32. The co-simulated controller now holds TOUT's four selects low with kit tie
+   cells, which leaves 31 outputs, and the ``tout`` bench runs the controller's transistors. The
+   netlist writer refuses more than 32 simulated outputs.
+

@@ -11,13 +11,12 @@ from sequences import start_ns  # noqa: E402
 
 EDGE_NS = 0.2
 
-# Transient settings. The default chgtol of 10 fC lets a step run across a comparator trip, whose inner
-# nodes hold only a few fC; at 1e-16 C truncation-error control sees them (doc/convergence.rst).
+# Transient settings. On the first cut a comparator trip that fell between breakpoints was stepped over
+# and moved widths by up to 1.8 ns; on the pooled plates these settings agree with tighter ones
+# (doc/convergence.rst).
 SETTINGS = {
-    "ci": {"options": "klu reltol=1e-4 chgtol=1e-16", "cap_ns": 2.0,
-           "about": "reltol 1e-4, chgtol 1e-16 C, 2 ns step cap"},
-    "tight": {"options": "klu reltol=2.5e-5 chgtol=2.5e-17", "cap_ns": 0.5,
-              "about": "reltol 2.5e-5, chgtol 2.5e-17 C, 0.5 ns step cap"},
+    "ci": {"options": "klu reltol=1e-4", "cap_ns": 0.5, "about": "reltol 1e-4, 0.5 ns step cap"},
+    "tight": {"options": "klu reltol=2.5e-5", "cap_ns": 0.125, "about": "reltol 2.5e-5, 0.125 ns step cap"},
 }
 
 
