@@ -34,7 +34,7 @@ test: ctrl
 convergence: all
 	python3 scripts/convergence.py
 
-ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.so
+ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 
 build/ctrl/hesfir_ctrl.json: rtl/hesfir_ctrl.sv Makefile
 	mkdir -p $(@D)
@@ -49,17 +49,16 @@ build/ctrl/hesfir_ctrl.spice: build/ctrl/hesfir_ctrl.json scripts/spice_netlist.
 	python3 scripts/spice_netlist.py $< $(HD_SPICE) $(LIB_TT) --top hesfir_ctrl --ports "$(CTRL_PORTS)" > $@.tmp
 	mv $@.tmp $@
 
-# the synthesised netlist in Verilator, for the long whole-filter benches
-# Icarus through d_cosim stalls at time zero with more than 32 outputs, so the model is built by vlnggen.
+# the synthesised netlist in Icarus, for the long whole-filter benches
+# Icarus through d_cosim stalls at time zero with more than 32 outputs, so TOUT's selects are held
+# low there; the tout bench runs the controller's transistors.
 build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.v &: build/ctrl/hesfir_ctrl.json scripts/cosim_netlist.py
-	python3 scripts/cosim_netlist.py $< --top hesfir_ctrl --ports "$(CTRL_PORTS)" --model build/ctrl/hesfir_ctrl_cosim.so \
+	python3 scripts/cosim_netlist.py $< --top hesfir_ctrl --ports "$(CTRL_PORTS)" --model build/ctrl/hesfir_ctrl_cosim.vvp \
+	  --tied-low "tout_sel_0 tout_sel_1 tout_sel_2 tout_sel_3" \
 	  --verilog build/ctrl/hesfir_ctrl_cosim.v --spice build/ctrl/hesfir_ctrl_cosim.spice
 
-build/ctrl/hesfir_ctrl_cosim.so: build/ctrl/hesfir_ctrl_cosim.v build/ctrl/hesfir_ctrl.json
-	rm -rf $@ build/ctrl/hesfir_ctrl_cosim_obj_dir
-	cd build/ctrl && ngspice vlnggen -- -Wno-fatal -Wno-lint -Wno-style --top-module hesfir_ctrl_cosim -DFUNCTIONAL -DUNIT_DELAY= \
-	  hesfir_ctrl_cosim.v hesfir_ctrl.v $(HD_VERILOG) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $@ || { cat build/ctrl/vlnggen.log; echo "vlnggen built no $@" >&2; exit 1; }
+build/ctrl/hesfir_ctrl_cosim.vvp: build/ctrl/hesfir_ctrl_cosim.v build/ctrl/hesfir_ctrl.json
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hesfir_ctrl_cosim -o $@ $< build/ctrl/hesfir_ctrl.v $(HD_VERILOG)
 
 clean:
 	rm -rf build

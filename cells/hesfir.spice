@@ -14,7 +14,7 @@ xcore VDD VSS IN IREF OUT TOUT
 + PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
 .ends hesfir
 
-* the same with the synthesised controller in Verilator, for the long whole-filter benches
+* the same with the synthesised controller in Icarus, for the long whole-filter benches (TOUT held off)
 .subckt hesfir_cosim VDD VSS CLK FRAME RSTN IN IREF OUT TOUT TEN TSEL0 TSEL1 TEST
 xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
