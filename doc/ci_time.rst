@@ -1,83 +1,85 @@
 CI time
 =======
 
-The controller was timed alone first, then the whole filter. Figures are ngspice CPU seconds on
-this machine for schematic runs (``signoff sim``), one thread per run. A period is 200 ns of
-simulated time; every whole-filter deck also simulates the first 200 ns of reset.
+The budget for a whole CI run is 12,000 CPU-seconds, which is under 30 minutes on 8 cores and
+inside the 120-minute limit on 2. Figures below are ngspice CPU seconds on this machine for
+schematic runs through ``signoff sim``, one thread a run. A period is 200 ns of simulated time, and
+every whole-filter deck also simulates the first 200 ns of reset, counted here as a period.
 
-Controller alone
+Cost of a period
 ----------------
 
-``ctrl`` runs the synthesised controller (96 kit cells, about 1,500 transistors) for 11 periods.
+Measured on a scratch deck of the whole filter on the pooled plates (one 30 ns impulse, eight
+periods with reset) at tt, with the controller in Icarus.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - CPU for 11 periods
+   * - Transient settings
+     - CPU for 8 periods
      - CPU per period
-   * - tt
-     - 48.7 s
-     - 4.4 s
-   * - ss
-     - 58.3 s
-     - 5.3 s
+   * - reltol 1e-4, 0.5 ns step cap (the CI's)
+     - 366 s
+     - 46 s
+   * - reltol 1e-4, chgtol 1e-16 C, 2 ns step cap
+     - 815 s (854 s at ss)
+     - 102 s (107 s at ss)
 
-Whole filter
-------------
+All three agree within 2 ps on every width less the zero-input width (see :doc:`failures`, "Timestep
+sensitivity of the whole filter"). On the first cut, ngspice's own accounting of a four-period run
+at chgtol 1e-16 C put 74 % of the CPU into device evaluation, over about 2,600 accepted time points
+a period.
 
-About 4,200 transistors with the controller. With the tolerances the decks need (reltol = 1e-4, a
-0.5 ns step cap; see the design failures), a period costs 45 to 55 s of CPU at tt and ss, measured on
-``supply`` (400 s for 9 periods), ``dcgain`` (607 s for 12 periods at tt, 647 s at ss) and ``mm``
-(1,227 s for two samples of 13 periods). The first estimate of 15 to 35 s from the review was low
-because the tight tolerance roughly doubles the number of timepoints.
+The controller costs more than its share as transistors: on the first cut at chgtol 1e-16 C, eight
+periods took 1,269 s with the controller in Icarus and had not finished after 1,800 s with its
+transistors. So the long benches run the synthesised netlist in Icarus through d_cosim, and its
+transistor form keeps benches of its own (``ctrl`` at every corner, ``supply`` and ``tout``, which
+needs TOUT's selects; see :doc:`failures`, "Controller model stalled in Icarus").
+
+Periods per bench
+-----------------
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Periods a run
+     - Periods a run, with reset
      - Runs in CI
      - Periods in CI
    * - gain
-     - 25
+     - 11
      - 3 corners
-     - 75
+     - 33
    * - step
-     - 15
+     - 13
      - 3 corners
-     - 45
+     - 39
    * - dcgain
-     - 12
+     - 9
      - 3 corners
-     - 36
-   * - tout
+     - 27
+   * - tout (controller as transistors)
      - 11
      - 3 corners
      - 33
    * - notchtr
-     - 27
+     - 18
      - tt
-     - 27
-   * - supply
+     - 18
+   * - supply (controller as transistors)
      - 9
      - tt
      - 9
    * - mm
-     - 13
+     - 10
      - 20 samples at tt
-     - 260
+     - 200
    * - total
      -
      -
-     - 485
+     - 359
 
-At 50 s a period that is about 24,000 s of CPU, or about 51 minutes on 8 cores when the runs share
-them evenly. The block benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``,
-``noise``, ``ctrl``) add a few minutes. This misses the 30-minute aim; the mismatch runs are more
-than half of it.
-
-Measured: the first whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8
-cores) took 4,453 s, of which the specification check took 4,407 s and the planted fault 39 s. The
-sine bench ``notchtr`` ran last and alone for its final 20 minutes, so the order of the runs cost up to a
-quarter of the wall time.
+At 46 s a period that is about 16,500 CPU-seconds for the whole-filter benches, before the block
+benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``, ``noise``, ``ctrl``) and the
+planted fault. This misses the 12,000-second budget. The mismatch bench alone needs about 9,200 s,
+because its 20 samples each run the whole filter for ten periods.

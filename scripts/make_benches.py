@@ -13,7 +13,7 @@ EDGE_NS = 0.2
 
 # Transient settings. On the first cut a comparator trip that fell between breakpoints was stepped over
 # and moved widths by up to 1.8 ns; on the pooled plates these settings agree with tighter ones
-# (doc/convergence.rst).
+# (see Transient convergence).
 SETTINGS = {
     "ci": {"options": "klu reltol=1e-4", "cap_ns": 0.5, "about": "reltol 1e-4, 0.5 ns step cap"},
     "tight": {"options": "klu reltol=2.5e-5", "cap_ns": 0.125, "about": "reltol 2.5e-5, 0.125 ns step cap"},
