@@ -18,9 +18,9 @@ setup:
 	python3 -m pip install --quiet -r requirements.txt
 	$(MAKE) all
 
-# the whole filter at typical: impulses of 0 to 40 ns, output widths and tap gains
+# the whole filter at typical: one 30 ns impulse, its output widths and tap gains
 demo: all
-	signoff sim signoff/hesfir.toml gain --corner tt
+	signoff sim signoff/demo/hesfir_demo.toml impulse --corner tt
 
 benches:
 	python3 scripts/make_benches.py

@@ -113,7 +113,13 @@ def mm(widths, bench=sequences.MM):
     return figures
 
 
-BENCHES = {"gain": gain, "step": step, "dcgain": dcgain, "notchtr": notchtr, "tout": tout, "mm": mm}
+def impulse(widths, bench=sequences.IMPULSE):
+    zero = need(widths, "y", bench.zero_period)
+    return {f"b{k}": (need(widths, "y", bench.impulse_period + k) - zero) / bench.impulse_width for k in range(4)} | {
+        "zero_ns": zero}
+
+
+BENCHES = {"impulse": impulse, "gain": gain, "step": step, "dcgain": dcgain, "notchtr": notchtr, "tout": tout, "mm": mm}
 
 
 def main():

@@ -127,6 +127,19 @@ def mm_bench():
                          impulse_period=1, impulse_width=40.0, zero_pattern_periods=[5, 6, 7, 8])
 
 
+@dataclass
+class ImpulseBench(Bench):
+    zero_period: int = 1
+    impulse_period: int = 2
+    impulse_width: float = 30.0
+
+
+def impulse_bench():
+    # the README's main job, short enough for one core in a few minutes
+    inputs = [0.0, 0.0, 30.0, 0.0, 0.0, 0.0]
+    return ImpulseBench("impulse", inputs, list(range(1, 6)), "one 30 ns impulse")
+
+
 GAIN = gain_bench()
 STEP = step_bench()
 DCGAIN = dcgain_bench()
@@ -134,4 +147,5 @@ NOTCH = notch_bench()
 TOUT = tout_bench()
 SUPPLY = supply_bench()
 MM = mm_bench()
-ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM]
+IMPULSE = impulse_bench()
+ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM, IMPULSE]

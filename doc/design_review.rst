@@ -162,13 +162,14 @@ here where the first cut did not already cover it.
      - Test or run
    * - 1
      - Whole-filter widths moved with the transient settings by up to 1.8 ns, because a
-       comparator trip that falls between breakpoints is stepped over: its inner nodes hold a few
-       fC, under the default charge tolerance, so truncation-error control does not see them.
-     - fixed in the settings
-     - The whole-filter decks set chgtol = 1e-16 C, which puts those nodes under
-       truncation-error control, with a 2 ns step cap (see :doc:`convergence`).
+       comparator trip that falls between breakpoints was stepped over: its inner nodes hold a few
+       fC, under the default charge tolerance, so truncation-error control did not see them.
+     - fixed
+     - chgtol = 1e-16 C removed the step dependence on the first cut. On the pooled plates the
+       CI's settings (reltol 1e-4, 0.5 ns cap) agree with it within 5 ps, at less than half the
+       CPU, so they stay.
      - ``make convergence`` (the step bench at tt and ss against settings four times tighter),
-       outside CI; the short impulse decks recorded in :doc:`convergence`.
+       outside CI, recorded in :doc:`convergence`.
    * - 2
      - CI took 74 minutes on 8 cores and would not land on 2.
      - open

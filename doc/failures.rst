@@ -163,14 +163,21 @@ Benches and tools
 -----------------
 
 Timestep sensitivity of the whole filter
-   Tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap against 19.3 ns at
-   0.05 ns, default reltol, ``trcap`` at tt), and whole-filter widths after a nonzero input still
-   moved by up to 0.75 ns at reltol = 1e-4 and a 0.5 ns cap. The cause is the comparators' inner
-   nodes, which hold only a few fC. Below the default chgtol of 10 fC the truncation-error control
-   ignores them, so a trip that falls between breakpoints is stepped over at whatever step the
-   plate's linear ramp allows. chgtol = 1e-16 C puts them under control, and the result no longer
-   depends on the step cap (the review's runs of the first cut: +1 ps at a 2 or a 10 ns cap, tt).
-   It costs more CPU per period, so the whole-filter benches were shortened (see :doc:`ci_time`).
+   On the first cut, tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap
+   against 19.3 ns at 0.05 ns, default reltol, ``trcap`` at tt), and whole-filter widths after a
+   nonzero input still moved by up to 0.75 ns at reltol = 1e-4 and a 0.5 ns cap. A comparator trip
+   that falls between breakpoints was stepped over: the comparators' inner nodes hold only a few fC,
+   below the default chgtol of 10 fC, so truncation-error control ignored them. chgtol = 1e-16 C
+   removed the step dependence on the first cut, at two to three times the CPU.
+
+   On the pooled plates the same scratch impulse deck (one 30 ns impulse, eight periods with reset,
+   controller in Icarus, schematic, ``signoff sim``) gave the same widths less the zero-input width
+   at three settings: reltol = 1e-4 with a 0.5 ns cap, chgtol = 1e-16 C with a 2 ns cap, and a 2 ns
+   cap with every comparator node copied onto 1 pF by a unity-gain source, so that the default
+   chgtol sees it. They agreed within 2 ps at tt and 5 ps at ss, and the absolute widths within
+   6 ps. So the whole-filter benches keep reltol = 1e-4 and a 0.5 ns cap, at 46 s a period against
+   102 s for chgtol = 1e-16 C. What made the first cut sensitive and the pooled plates not was not
+   traced further. ``make convergence`` holds the CI's settings against settings four times tighter.
 
 Input cost in the whole filter
    In the whole filter a nonzero input gave about 0.5 ns less output than the tap gains predict

@@ -85,6 +85,13 @@ def test_step_refuses_a_missing_late_output():
         figures.step(figures.read_widths(text))
 
 
+def test_impulse_gives_each_tap():
+    taps = (0.22, 0.27, 0.29, 0.20)
+    result = figures.impulse(figures.read_widths(filtered(sequences.IMPULSE, taps)))
+    assert [round(result[f"b{k}"], 6) for k in range(4)] == list(taps)
+    assert result["zero_ns"] == pytest.approx(OFFSET_NS)
+
+
 def test_dcgain_is_tap_sum():
     taps = (0.1, 0.2, 0.3, 0.15)
     result = figures.dcgain(figures.read_widths(filtered(sequences.DCGAIN, taps)))
