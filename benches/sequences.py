@@ -8,8 +8,8 @@ FIRST_FRAME_NS = 200.0   # phase 1 of period 0 starts here
 RESET_RELEASE_NS = 112.0
 IN_DELAY_NS = 5.0        # IN rises this long after the phase 1 edge
 
-# Reset precharges every plate, so a plate that has not captured since reads as zero input and
-# outputs count from period 1. Period 0's output follows the reset release and is not used.
+# Outputs count from period 4. The zero-input width still settles by about 0.17 ns over the first
+# periods after power-up (26.56 ns in period 1, 26.39 ns from period 5 at tt).
 
 
 def start_ns(period):
@@ -41,9 +41,9 @@ class GainBench(Bench):
 def gain_bench():
     # every width from 0 to 40 ns, ordered so that the least-squares taps are well apart (cond. about 0.02/ns)
     mixed = [40.0, 0.0, 40.0, 40.0, 20.0, 0.0, 10.0, 30.0]
-    inputs = [0.0] * 2 + mixed
-    return GainBench("gain", inputs, list(range(1, 10)), "mixed widths of 0 to 40 ns, taps by least squares",
-                     zero_period=1, fit_periods=list(range(2, 10)), bias_period=4)
+    inputs = [0.0] * 5 + mixed
+    return GainBench("gain", inputs, list(range(4, 13)), "mixed widths of 0 to 40 ns, taps by least squares",
+                     zero_period=4, fit_periods=list(range(5, 13)), bias_period=7)
 
 
 @dataclass
@@ -54,9 +54,9 @@ class StepBench(Bench):
 
 
 def step_bench():
-    inputs = [0.0] * 3 + [10.0] * 4 + [30.0] + [10.0] * 4
-    return StepBench("step", inputs, list(range(1, 12)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
-                     zero_periods=[1, 2], step_period=7, pedestal_period=6, frame_skew_ns=-1.0)
+    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 4
+    return StepBench("step", inputs, list(range(4, 15)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
+                     zero_periods=[4, 5], step_period=10, pedestal_period=9, frame_skew_ns=-1.0)
 
 
 @dataclass
@@ -67,9 +67,9 @@ class DcBench(Bench):
 
 
 def dcgain_bench():
-    inputs = [0.0] * 3 + [40.0] * 5
-    return DcBench("dcgain", inputs, list(range(1, 8)), "zero, then 40 ns held, FRAME 1 ns late",
-                   zero_periods=[1, 2], high_periods=[6, 7], frame_skew_ns=1.0)
+    inputs = [0.0] * 6 + [40.0] * 5
+    return DcBench("dcgain", inputs, list(range(4, 11)), "zero, then 40 ns held, FRAME 1 ns late",
+                   zero_periods=[4, 5], high_periods=[9, 10], frame_skew_ns=1.0)
 
 
 @dataclass
@@ -84,9 +84,9 @@ class NotchBench(Bench):
 def notch_bench():
     frequency, mean, amplitude = 1.38e6, 20.0, 18.0
     sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(14)]
-    inputs = [0.0] * 3 + [round(width, 3) for width in sine]
-    return NotchBench("notchtr", inputs, list(range(1, 17)), "sampled 1.38 MHz sine, 20 +- 18 ns",
-                      zero_periods=[1, 2], fit_periods=list(range(6, 17)), frequency=frequency,
+    inputs = [0.0] * 6 + [round(width, 3) for width in sine]
+    return NotchBench("notchtr", inputs, list(range(4, 20)), "sampled 1.38 MHz sine, 20 +- 18 ns",
+                      zero_periods=[4, 5], fit_periods=list(range(9, 20)), frequency=frequency,
                       mean_width=mean, amplitude=amplitude)
 
 
@@ -122,22 +122,21 @@ class MismatchBench(Bench):
 
 
 def mm_bench():
-    inputs = [0.0] + [40.0] + [0.0] * 7
-    return MismatchBench("mm", inputs, list(range(1, 9)), "one 40 ns impulse, then zero",
-                         impulse_period=1, impulse_width=40.0, zero_pattern_periods=[5, 6, 7, 8])
+    inputs = [0.0] * 4 + [40.0] + [0.0] * 7
+    return MismatchBench("mm", inputs, list(range(4, 12)), "one 40 ns impulse, then zero",
+                         impulse_period=4, impulse_width=40.0, zero_pattern_periods=[8, 9, 10, 11])
 
 
 @dataclass
 class ImpulseBench(Bench):
-    zero_period: int = 1
-    impulse_period: int = 2
+    zero_period: int = 8
+    impulse_period: int = 4
     impulse_width: float = 30.0
 
 
 def impulse_bench():
-    # the README's main job, short enough for one core in a few minutes
-    inputs = [0.0, 0.0, 30.0, 0.0, 0.0, 0.0]
-    return ImpulseBench("impulse", inputs, list(range(1, 6)), "one 30 ns impulse")
+    inputs = [0.0] * 4 + [30.0] + [0.0] * 4
+    return ImpulseBench("impulse", inputs, list(range(4, 9)), "one 30 ns impulse")
 
 
 GAIN = gain_bench()

@@ -39,6 +39,9 @@ needs TOUT's selects; see :doc:`failures`, "Controller model stalled in Icarus")
 Periods per bench
 -----------------
 
+Outputs count from period 4, because the zero-input width settles by about 0.17 ns over the
+first periods after power-up. Every whole-filter run also simulates the reset period.
+
 .. list-table::
    :header-rows: 1
 
@@ -47,39 +50,39 @@ Periods per bench
      - Runs in CI
      - Periods in CI
    * - gain
-     - 11
+     - 14
      - 3 corners
-     - 33
+     - 42
    * - step
-     - 13
+     - 16
      - 3 corners
-     - 39
+     - 48
    * - dcgain
-     - 9
+     - 12
      - 3 corners
-     - 27
+     - 36
+   * - notchtr
+     - 21
+     - tt
+     - 21
    * - tout (controller as transistors)
      - 11
      - 3 corners
      - 33
-   * - notchtr
-     - 18
-     - tt
-     - 18
    * - supply (controller as transistors)
      - 9
      - tt
      - 9
    * - mm
-     - 10
+     - 13
      - 20 samples at tt
-     - 200
+     - 260
    * - total
      -
      -
-     - 359
+     - 449
 
-At 46 s a period that is about 16,500 CPU-seconds for the whole-filter benches, before the block
+At 46 s a period that is about 20,700 CPU-seconds for the whole-filter benches, before the block
 benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``, ``noise``, ``ctrl``) and the
-planted fault. This misses the 12,000-second budget. The mismatch bench alone needs about 9,200 s,
-because its 20 samples each run the whole filter for ten periods.
+planted fault. This misses the 12,000-second budget. The mismatch bench alone needs about 12,000 s,
+because its 20 samples each run the whole filter for thirteen periods.

@@ -231,3 +231,10 @@ Controller model stalled in Icarus
    cells, which leaves 31 outputs, and the ``tout`` bench runs the controller's transistors. The
    netlist writer refuses more than 32 simulated outputs.
 
+
+Outputs counted too early
+   To save CPU, the whole-filter sequences were first started in period 1. The zero-input width
+   then read 26.56 ns in period 1 and 26.50 ns in period 2 against 26.39 ns from period 5 (step bench
+   and a scratch impulse deck at tt, schematic), so a zero reference taken early shifted every width
+   difference by up to 0.17 ns. The filter settles over the first periods after power-up, so the
+   sequences count outputs from period 4 again.
