@@ -118,13 +118,19 @@ so far, all schematic with `signoff sim`, are these:
 
 The project needs `signoff`, the sign-off command installed on the build machine. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-is on `signoff/pending`. It also needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, the
-sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (`requirements.txt`).
+is on `signoff/pending`. It also needs ngspice 45 with its d_cosim bridge to Icarus (ivlng), Yosys
+with read_slang, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, scipy
+and pytest (`requirements.txt`).
+
+The long whole-filter benches run the synthesised controller in Icarus through d_cosim, with its
+outputs through kit buffers into the analog blocks (top level `hesfir_cosim`). Icarus there handles
+at most 32 outputs, so TOUT's four selects are held low in that view, and the `tout` and `supply`
+benches run the controller's transistors (top level `hesfir`).
 
 ## Use
 
-Set up, then run the main job (the whole filter on transistors at typical, fed with impulses of 0 to
-40 ns; it prints the output widths yN and the tap gains bK):
+Set up, then run the main job (the whole filter on transistors at typical, fed with one 30 ns
+impulse; it prints the output widths yN and the tap gains bK, in about 7 minutes of CPU):
 
     make setup
     make demo
@@ -136,6 +142,9 @@ Run the tests:
 CI (`.ci/run`) builds everything from source, runs `signoff run` on each configuration in
 `signoff/`, prints `signoff/pending` and runs `make test`.
 
+Outside CI, `make convergence` runs the step bench at tt and ss at the CI's transient settings and at
+settings four times tighter, and writes the comparison into doc/convergence.rst.
+
 ## Repository
 
 | Folder | Contents |
@@ -143,7 +152,7 @@ CI (`.ci/run`) builds everything from source, runs `signoff run` on each configu
 | cells/ | hand-written SPICE, one block a file, and the top level |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
-| scripts/ | deck writer and the netlist writer that turns Yosys's netlist into SPICE |
-| signoff/ | configuration, the locked limits' copy, and the pending list |
+| scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, and the convergence comparison |
+| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/) and `make convergence` (convergence/) |
 | tests/ | unit tests of the measurements and scripts, the controller's Icarus testbench |
-| doc/ | design review, design failures, CI time |
+| doc/ | design review, design failures, CI time, transient convergence |
