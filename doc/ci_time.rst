@@ -86,3 +86,14 @@ At 46 s a period that is about 20,700 CPU-seconds for the whole-filter benches, 
 benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``, ``noise``, ``ctrl``) and the
 planted fault. This misses the 12,000-second budget. The mismatch bench alone needs about 12,000 s,
 because its 20 samples each run the whole filter for thirteen periods.
+
+Measured
+--------
+
+The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, at the
+version before the pending list gained its pattern row) took 3,697 s of wall time and 23,535
+CPU-seconds, with the spec check at 3,670 s and the planted fault at 21 s. Two runs of ``make
+convergence`` shared the machine for most of it. That is about twice the 12,000-second budget, so
+the run would not land on a 2-core machine, and the budget stays on the pending list. The spec
+check ran the mismatch samples and the gain bench first, and the transistor-controller ``tout``
+bench and the notch bench last, alone for about 15 minutes.

@@ -188,11 +188,11 @@ Input cost in the whole filter
    at tt, schematic).
 
 Tap-gain spread over mismatch samples
-   The whole-filter ``mm`` run gives 3-sigma tap errors of 4.8 to 9.1 %, while the register and the
-   adder alone spread by 0.6 % and 1.1 % over three samples each (``trcap`` and ``addblk`` with
-   ``--samples 3``). The zero-input pattern is 176 to 923 ps rms, which the comparators' small
-   first-stage devices explain in part (about 11 mV of trip offset for the 0.55 x 0.5 um PMOS). The
-   gain spread is still being traced.
+   The first cut's ``mm`` run gave 3-sigma tap errors of 4.8 to 9.1 %, while the register and the
+   adder alone spread by 0.6 % and 1.1 % over three samples each. On the pooled plates, at the same
+   transient settings, the CI run's ``mm`` gives 2.9 to 3.8 % (20 samples at tt, schematic). Its
+   zero-input pattern over the four slots is still 111 ps rms on average and up to 175 ps, against
+   about 30 ps expected from the plates and their switches; that cause is not traced yet.
 
 Adder branch gains and the time step
    While the adder's comparator was changed, ``addblk`` moved its branch gains g0 to g3 by up to

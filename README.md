@@ -30,7 +30,7 @@ x[n] in phase 1 of period n and is read onto T_k in phase 2 of period n + k, so 
 along a delay line and the plates of a tap differ only by their capacitors and switches. The adder
 integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so OUT is a pulse of width
 O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run,
-schematic: 27.6 ns at tt, 36.7 ns at ss, 20.5 ns at ff, measured before the plates were pooled).
+schematic: 26.40 ns at tt, 24.37 ns at ss, 20.70 ns at ff).
 
 | Cell | File | Function |
 |---|---|---|
@@ -63,56 +63,49 @@ run it 1 ns early and 1 ns late.
 
 ## Results
 
-Every row of the specification with its figure at typical (tt, 1.8 V, 27 C). All figures come from
-the schematic (no layout exists yet), from the bench named in the Run column as run by
-`signoff run signoff/hesfir.toml` in a CI run of the version before the pooled plates (.ci/run in a
-fresh clone, 74 minutes); the last column gives the verdict over tt, ss and ff. Mismatch rows are 20
-seeded samples at tt. The noise row is an estimate from .noise, as the specification asks.
-Everything not met is listed, with its figure and reason, in `signoff/pending`.
+Every row of the specification with its figures at tt, ss and ff. All figures come from the
+schematic (no layout exists yet), from the bench named in the Run column, as run by
+`signoff run signoff/hesfir.toml` in the CI run of this version (.ci/run in a fresh clone with an
+empty HOME, whose time is in CI time under doc/). Mismatch rows are the 3-sigma over 20 seeded samples at
+tt, and the pattern row the largest of the 20. The noise rows are estimates from .noise, as the
+specification asks. Rows without figures are not built yet. Everything not met is listed, with its
+figure and reason, in `signoff/pending`.
 
-The taps were rebuilt on pooled plates (one set of branches and one comparator per tap) after that
-CI run, and the rows below have not been rerun as a whole since. The runs made on the pooled plates
-so far, all schematic with `signoff sim`, are these:
+| Row | Limit | tt | ss | ff | Run | Verdict |
+|---|---|---|---|---|---|---|
+| tap0_gain | 0.2016 to 0.2184 | 0.2114 | 0.2109 | 0.2119 | gain | met |
+| tap1_gain | 0.2688 to 0.2912 | 0.2817 | 0.2809 | 0.2813 | gain | met |
+| tap2_gain | 0.2688 to 0.2912 | 0.2814 | 0.2803 | 0.2803 | gain | met |
+| tap3_gain | 0.2016 to 0.2184 | 0.2107 | 0.2099 | 0.2095 | gain | met |
+| tap0_mismatch | at most 6% | 3.93 |  |  | mm | met |
+| tap1_mismatch | at most 6% | 3.13 |  |  | mm | met |
+| tap2_mismatch | at most 6% | 2.72 |  |  | mm | met |
+| tap3_mismatch | at most 6% | 3.58 |  |  | mm | met |
+| step_y0 | 13.0 to 15.0 ns | 14.01 | 13.92 | 13.87 | step | met |
+| step_y1 | 14.4 to 16.4 ns | 15.42 | 15.34 | 15.27 | step | met |
+| step_y2 | 14.4 to 16.4 ns | 15.42 | 15.34 | 15.25 | step | met |
+| step_y3 | 13.0 to 15.0 ns | 14.01 | 13.92 | 13.84 | step | met |
+| noise | at most 80 ps | 59.43 | 72.52 | 51.24 | noise | met |
+| noise_stretch | at most 40 ps | 59.43 | 72.52 | 51.24 | noise | missed (stretch) |
+| supply_current | at most 260 uA | 228.6 |  |  | supply | met |
+| tout_width | at most 0.2 ns | 0.05918 | 0.2345 | 0.01349 | tout | missed at ss |
+| notch_transistors | at least 25 dB | 53.08 |  |  | notchtr | met |
+| dc_gain | 0.9408 to 1.0192 | 0.9834 | 0.98 | 0.9791 | dcgain | met |
+| loop_phase_margin | at least 45 deg | 80.56 | 69.5 | 84.34 | loop | met |
+| loop_startup | at most 20 us | 1.93 | 1.563 | 2.45 | startup | met |
+| model_notch | at least 30 dB |  |  |  | model | not built |
+| model_agreement | at most 0.3 ns |  |  |  | model | not built |
+| sndr | at least 40 dB |  |  |  | model | not built (stretch) |
+| logic_bench | at most 0 |  |  |  | ctrlsim | not built |
+| logic_reset | at most 0 | 0 |  |  | ctrlsim | met |
+| flow_violations | at most 0 |  |  |  | flow | not built |
+| flow_setup | at least 0 ns |  |  |  | flow | not built |
+| flow_hold | at least 0 ns |  |  |  | flow | not built |
+| pattern_mismatch | at most 80 ps | 175.0 (16 of 20 over) |  |  | mm | missed |
+| step_return | at most 20 ps | 2.75 | 6.29 | 2.89 | step | met |
 
-| Run | Corner | Figures |
-|---|---|---|
-| trcap | tt | a3 = 0.3001, a4 = 0.3994, t_T = 32.7 ns, d_T = 1.18 ns, capture charge at most 0.61 fC |
-| trcap | ss | a3 = 0.3001, a4 = 0.3998, t_T = 38.3 ns, d_T = 3.19 ns, capture charge at most 0.35 fC |
-| trcap | ff | a3 = 0.2996, a4 = 0.3978, t_T = 31.2 ns, d_T = 0.75 ns, capture charge at most 1.08 fC |
-| step | tt | step rows 13.77, 15.27, 15.27, 13.77 ns, zero-input width 25.30 ns (before CP's NAND was doubled) |
-| loop | tt | phase margin 80.5 deg |
-
-| Row | What | Limit | tt | Run | At every corner |
-|---|---|---|---|---|---|
-| tap0_gain | b0 slope, 0 to 40 ns | 0.2016 to 0.2184 | 0.1955 | gain | missed |
-| tap1_gain | b1 slope | 0.2688 to 0.2912 | 0.2711 | gain | met |
-| tap2_gain | b2 slope | 0.2688 to 0.2912 | 0.2703 | gain | met |
-| tap3_gain | b3 slope | 0.2016 to 0.2184 | 0.2095 | gain | met at tt, missed at ff (0.2005) |
-| tap0_mismatch | 3-sigma b0 error, 20 samples | at most 6 % | 9.10 % | mm | missed |
-| tap1_mismatch | 3-sigma b1 error | at most 6 % | 4.82 % | mm | met |
-| tap2_mismatch | 3-sigma b2 error | at most 6 % | 5.53 % | mm | met |
-| tap3_mismatch | 3-sigma b3 error | at most 6 % | 7.30 % | mm | missed |
-| step_y0 | first width after the step | 13.0 to 15.0 ns | 13.38 ns | step | met |
-| step_y1 | second width | 14.4 to 16.4 ns | 14.70 ns | step | met |
-| step_y2 | third width | 14.4 to 16.4 ns | 14.75 ns | step | met |
-| step_y3 | fourth width | 13.0 to 15.0 ns | 13.69 ns | step | met |
-| noise | output noise at 40 ns, estimate | at most 80 ps | 59.0 ps | noise | met (72.5 ps at ss, 50.8 ps at ff) |
-| noise_stretch | stretch | at most 40 ps | 59.0 ps | noise | missed (stretch) |
-| supply_current | supply current, 20 ns input | at most 260 uA | 224.1 uA | supply | met |
-| tout_width | TOUT width error into 2 pF | at most 0.2 ns | 0.072 ns | tout | met at tt, missed at ss (0.341 ns) |
-| notch_transistors | 1.38 MHz sine against DC | at least 25 dB | 56.3 dB | notchtr | met |
-| dc_gain | DC gain, 0 to 40 ns | 0.9408 to 1.0192 | 0.9725 | dcgain | met |
-| loop_phase_margin | trip-point loop phase margin | at least 45 deg | 80.6 deg | loop | met |
-| loop_startup | start-up after a 1 us supply ramp | at most 20 us | 2.19 us | startup | met |
-| model_notch | on the model | at least 30 dB | none | model | not built |
-| model_agreement | model against transistors | at most 0.3 ns | none | model | not built |
-| sndr | on the model | at least 40 dB | none | model | not built (stretch) |
-| logic_bench | cocotb bench against the model | 0 failures | none | ctrlsim | not built |
-| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | ctrlsim | met |
-| flow_violations | OpenROAD flow | 0 | none | flow | not built |
-| flow_setup | setup slack, slow and fast | at least 0 ns | none | flow | not built |
-| flow_hold | hold slack, slow and fast | at least 0 ns | none | flow | not built |
-| pattern_mismatch | own row: zero-input pattern, 20 samples | at most 80 ps | 176 to 923 ps | mm | missed |
+step_return and pattern_mismatch are the project's own rows. Rows at typical alone (mismatch, supply,
+notch, logic) have one figure.
 
 ## Tools
 
