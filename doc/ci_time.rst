@@ -96,4 +96,4 @@ CPU-seconds, with the spec check at 3,670 s and the planted fault at 21 s. Two r
 convergence`` shared the machine for most of it. That is about twice the 12,000-second budget, so
 the run would not land on a 2-core machine, and the budget stays on the pending list. The spec
 check ran the mismatch samples and the gain bench first, and the transistor-controller ``tout``
-bench and the notch bench last, alone for about 15 minutes.
+bench and the notch bench last.
