@@ -40,12 +40,6 @@ def need(widths, kind, period):
     return widths[kind, period]
 
 
-def slope(xs, ys):
-    """Least-squares slope and intercept of ys against xs."""
-    fit = np.polyfit(np.asarray(xs, float), np.asarray(ys, float), 1)
-    return fit[0], fit[1]
-
-
 def gain(widths, bench=sequences.GAIN):
     """Taps and offset of y[n] = O + sum_k b_k x[n-k] by least squares over the fit periods."""
     def tap_input(n, k):

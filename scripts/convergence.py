@@ -47,7 +47,7 @@ def figures(text, bench, corner):
 
 def compare(ci, tight):
     """Rows (name, ci, tight, difference, bound, unit, held) for the judged figures and the absolute widths."""
-    judged = [name for name in ("y0_ns", "y1_ns", "y2_ns", "y3_ns", "return_ps")]
+    judged = ("y0_ns", "y1_ns", "y2_ns", "y3_ns", "return_ps")
     widths = sorted((name for name in tight if WIDTH.match(name)), key=lambda name: int(name[1:]))
     missing = [name for name in judged if name not in ci or name not in tight]
     missing += [name for name in widths if name not in ci]
