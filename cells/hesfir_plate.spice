@@ -20,8 +20,11 @@ xrsp RPL RSELN RP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd
 xrsd RPL RSELN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * sense switch onto the comparator input
-xsnn SENSE SNS PL VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ under 2 kohm with the PMOS near VDD/2, the sense line lags the ramp by a fixed 0.1 ns
-xsnp SENSE SNSN PL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 0.18 um cuts the leakage from the sense line at VDD into a held plate at ff
+* Near VDD/2 both devices are barely on, so the sense line lags the plate by the switch's
+* resistance times the comparator's Miller-loaded input. At a quarter of this size that lag
+* differed from plate to plate by up to 0.4 ns in mismatch samples.
+xsnn SENSE SNS PL VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ wide, see above
+xsnp SENSE SNSN PL VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.18 ad=1.949 as=1.949 pd=13.46 ps=13.46 $ 0.18 um cuts the leakage from the sense line at VDD into a held plate at ff
 
 * select inverters
 xcip CSELN CSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, level only

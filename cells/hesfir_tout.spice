@@ -34,10 +34,12 @@ xnon3 IDLE S3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xhold MUX IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
 * tapered driver
+* A tap line rises in about 0.5 ns at ss and falls in 0.2 ns, so a first stage switching at
+* VDD/2 made TOUT 0.23 ns short there. A wide NMOS in the first stage catches the rise earlier.
 * Equal fanout per stage makes the rise and fall paths shift alike over the corners.
 * PMOS are 0.18 um long, because at 0.15 um the 170 um output device leaks 3 uA at ff.
 xd1p D1 MUX VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout about 5 a stage
-xd1n D1 MUX VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fanout about 5 a stage
+xd1n D1 MUX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low switching point, see above
 xd2p D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout about 5 a stage
 xd2n D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fanout about 5 a stage
 xd3p D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ fanout about 5 a stage

@@ -238,3 +238,24 @@ Outputs counted too early
    and a scratch impulse deck at tt, schematic), so a zero reference taken early shifted every width
    difference by up to 0.17 ns. The filter settles over the first periods after power-up, so the
    sequences count outputs from period 4 again.
+
+Pattern over the pool slots in mismatch samples
+   The first mismatch run of the pooled plates gave a zero-input pattern over the four slots of
+   111 ps rms on average and 175 ps at worst (``mm``, 20 samples at tt, schematic), where the
+   capacitors alone account for a few ps. Tap widths taken in the same deck showed fixed offsets
+   of up to 0.54 ns between the plates of one tap. A scratch copy of ``trcap`` with sixteen periods
+   and three mismatch samples placed the cause: every plate reached 1.0 V within 30 ps of the
+   others, the sense line reached it up to 0.2 ns apart, and the trips were up to 0.39 ns apart.
+   Near VDD/2 both devices of the 0.84/1.68 um sense switch are barely on, so the sense line
+   trails the plate by the switch's resistance times the comparator's Miller-loaded input, and
+   that resistance follows each switch's own threshold. Switches of twice the width left up to
+   98 ps between plates, four times the width up to 38 ps, which we use. The wider switch also
+   brings d_T at ss from 3.19 to 2.03 ns (``trcap``).
+
+TOUT short at ss
+   TOUT read 0.235 ns shorter than the tap line at ss (``tout``), while ``toutblk`` gave 0.03 ns. A
+   tap line rises in about 0.5 ns at ss and falls in 0.2 ns, because its driver's PMOS are stacked,
+   and ``toutblk`` drives the mux with sharp edges through 500 ohm. A scratch deck with the tap's
+   output NOR, 40 fF of line, the adder's input gate and the mux gave 0.04, 0.155 and 0.007 ns at
+   tt, ss and ff. An NMOS of 1 um in the driver's first stage in place of 0.5 um catches the slow
+   rise earlier and gave 0.025, 0.066 and 0.043 ns there.
