@@ -36,6 +36,60 @@ transistors. So the long benches run the synthesised netlist in Icarus through d
 transistor form keeps benches of its own (``ctrl`` at every corner, ``supply`` and ``tout``, which
 needs TOUT's selects; see :doc:`failures`, "Controller model stalled in Icarus").
 
+Where a period's CPU goes
+-------------------------
+
+We took a scratch deck of the whole filter (a 40 ns impulse in period 2, six periods with reset,
+controller in Icarus, CI settings) and changed one thing at a time, at tt, schematic, through
+``signoff sim``. The CPU of a run moved by up to a third with what else shared the cores, so the
+table also gives ngspice's accepted time points and Newton iterations, which do not depend on load.
+Widths are every OUT width of periods 1 to 5 against the unchanged deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU a period
+     - Time points a period
+     - Iterations a period
+     - Largest OUT change
+   * - none (1,210 MOS)
+     - 38.7 s
+     - 1,302
+     - 5,542
+     -
+   * - TOUT mux and driver left out (33 MOS)
+     - 39.0 s
+     - 1,304
+     - 5,566
+     - 8.1 ps
+   * - controller outputs straight from the bridges, kit buffers left out (186 MOS)
+     - 29.7 s
+     - 1,186
+     - 4,891
+     - 6.0 ps
+   * - inverted bridge into inv_2, the output stage of buf_2 (124 MOS)
+     - 51.4 s (heavier load)
+     - 1,325
+     - 5,492
+     - 2.0 ps
+   * - 2 ns step cap
+     - 47.7 s (heavier load)
+     - 1,080
+     - 5,166
+     - 6.7 ps
+
+Device evaluation takes three quarters of the CPU (205 of 271 s in the unchanged run), and about a
+fifth of the time points are rejected. The 0.5 ns cap adds only about 220 points a period to those
+the edges force, and a 2 ns cap saved no CPU. The TOUT mux and driver are static in these benches
+and cost nothing, but the mux's pass gates load the tap lines, so leaving them out moved the
+outputs by 8 ps. The kit buffers between the controller model and the analog blocks cost about a
+quarter of a period, mostly through the fast inner edge of each buffer. Driving inv_2 from an
+inverted bridge keeps the output stage and drops that edge. It held within 2 ps at tt, but in the
+mismatch sequence at ss without mismatch it moved y5 and y6 by 7 ps (CPU 697 s against 873 s),
+because the buffer's first stage delays the plate controls against IN by a corner-dependent amount.
+Both drives were left as they are.
+
 Periods per bench
 -----------------
 

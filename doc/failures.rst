@@ -239,6 +239,21 @@ Outputs counted too early
    difference by up to 0.17 ns. The filter settles over the first periods after power-up, so the
    sequences count outputs from period 4 again.
 
+   The settling is in the cascode bias. A scratch deck at tt (zero input, a 40 ns impulse in period
+   2, VBN, VBC and VCTL read at each frame edge, controller in Icarus, schematic) had VBC at
+   1.0527 V at the first frame, its level with nothing switching, and 1.0319, 1.0193, 1.0152,
+   1.0142 and 1.0140 V at the next five. VBN rose by 2.3 mV over the same periods and VCTL held
+   within 0.1 mV from the first frame. Every tap's zero-input width fell with VBC (tap 0 from
+   31.92 ns in period 1 to 31.78 ns in period 5) and no tap showed a step at its plates' first use,
+   so the plates' first precharge is not the cause. The branch enables draw charge from VBC every
+   period, and its loaded level sits 39 mV below its idle one.
+
+   An initial condition does not cut the settling. With VBC and VBN started at their loaded levels
+   (1.0140 V and 0.8228 V), VBC relaxed back to 1.0393 V over the 200 ns reset period, where
+   nothing switches, and the zero-input width still read 26.50, 26.46, 26.42, 26.40 and 26.39 ns in
+   periods 1 to 5 against 26.387 ns in period 6. Outputs keep counting from period 4. Note that
+   even there the zero-input width sits about 14 ps above its settled value.
+
 Pattern over the pool slots in mismatch samples
    The first mismatch run of the pooled plates gave a zero-input pattern over the four slots of
    111 ps rms on average and 175 ps at worst (``mm``, 20 samples at tt, schematic), where the
