@@ -236,8 +236,9 @@ Cheaper controller drive not equivalent at ss
    The kit buffers after the co-simulated controller cost about a quarter of a whole-filter period.
    An inverted bridge into inv_2, which is buf_2 without its input inverter, held every OUT width
    within 2 ps at tt on a scratch deck, but in the mismatch sequence at ss without mismatch it moved
-   y5 and y6 by 7 ps (signoff sim, controller in Icarus, schematic). The buffer's first stage delays the plate controls against IN by an amount
-   that depends on the corner, which a fixed bridge edge cannot copy. The buffers stay.
+   y5 and y6 by 7 ps (signoff sim, controller in Icarus, schematic). The buffer's first stage
+   delays the plate controls against IN by an amount that depends on the corner, which a fixed
+   bridge edge cannot copy. The buffers stay.
 
 Outputs counted too early
    To save CPU, the whole-filter sequences were first started in period 1. The zero-input width
