@@ -1,5 +1,17 @@
 * hesfir_plate: one pool plate of a tap, steered from the tap's shared branch drains
 .subckt hesfir_plate VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N
+xdev VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL plate_devices
+
+* estimated wire loads
+* The pool plate is not drawn yet. Its plate node carries the capacitance extracted from the
+* core's first plate, which layout/hesfir_tr.py draws with the same code (hesfir_tr, tt).
+cwpl PL VSS 10f
+cwcp CPL VSS 1f
+cwrp RPL VSS 1f
+.ends hesfir_plate
+
+* the plate's devices alone, also the core's first plate
+.subckt plate_devices VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL
 
 * plate and precharge
 xcplate PL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
@@ -30,11 +42,4 @@ xrip RSELN RSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xrin RSELN RSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xsip SNSN SNS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, level only
 xsin SNSN SNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-
-* estimated wire loads
-* The plate is not drawn yet, so the plate node carries an estimate (MIM top-plate route and
-* the four switch contacts), not an extracted figure.
-cwpl PL VSS 10f
-cwcp CPL VSS 1f
-cwrp RPL VSS 1f
-.ends hesfir_plate
+.ends plate_devices

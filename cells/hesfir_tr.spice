@@ -2,8 +2,9 @@
 .subckt hesfir_tr VDD VSS VBN VBC VCTL IN CAPEN RDEN RD W4 CSEL RSEL SNS PRE_N OUT DC DR SENSE CP RP
 
 * first plate
-* Pool plates join DC, DR, SENSE, CP and RP through the ports.
-xplate VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N hesfir_plate
+* Pool plates join DC, DR, SENSE, CP and RP through the ports. The drawn cell carries its
+* wire loads in the extracted netlist, so the schematic has none.
+xplate VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL plate_devices
 
 * capture units, the 4th only with W4
 xmcs1 CS1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit source
@@ -128,13 +129,6 @@ xmdn2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps
 xmdc1 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 pF in inversion
 xmdc2 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 pF in inversion
 
-* estimated wire loads to the first plate and the comparator
-* The pool plates' share of these nets is in the top level.
-cwdc DC VSS 3f
-cwdr DR VSS 5f
-cwsn SENSE VSS 3f
-cwcp CP VSS 2f
-cwrp RP VSS 2f
 .ends hesfir_tr
 
 * local gates, minimum size where 25 ns of settling or a few fF of load allow it
