@@ -10,9 +10,11 @@ DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp
 
-.PHONY: all setup demo ctrl benches test convergence clean
+PYTHON_EXE ?= python3
 
-all: ctrl benches
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence clean
+
+all: ctrl benches layout
 
 setup:
 	python3 -m pip install --quiet -r requirements.txt
@@ -33,6 +35,14 @@ test: ctrl
 # the step bench at the CI's transient settings and four times tighter, tt and ss, into doc/convergence.rst
 convergence: all
 	python3 scripts/convergence.py
+
+# the drawn core, rebuilt every time because it takes a second
+layout:
+	$(PYTHON_EXE) layout/hesfir_tr.py
+
+# doc/layout.png from the GDS
+layout-plot:
+	$(PYTHON_EXE) layout/hesfir_tr.py --png
 
 ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 

@@ -2,12 +2,13 @@
 .subckt hesfir_plate VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N
 xdev VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL plate_devices
 
-* estimated wire loads
-* The pool plate is not drawn yet. Its plate node carries the capacitance extracted from the
-* core's first plate, which layout/hesfir_tr.py draws with the same code (hesfir_tr, tt).
-cwpl PL VSS 10f
-cwcp CPL VSS 1f
-cwrp RPL VSS 1f
+* wire loads
+* The pool plate is not drawn yet. Its plate node and steering gates carry the totals that
+* signoff extract gives for the core's first plate, which layout/hesfir_tr.py draws with the
+* same code. 28 fF of the plate node's 39 fF is Magic's met4-over-capm area term on the top plate.
+cwpl PL VSS 39f
+cwcp CPL VSS 9f
+cwrp RPL VSS 11f
 .ends hesfir_plate
 
 * the plate's devices alone, also the core's first plate

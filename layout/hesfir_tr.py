@@ -413,17 +413,21 @@ def draw(layout):
         text = db.Text(port, db.Trans(db.Point(nm((left + right) / 2), nm(track_y[port]))))
         cell.shapes(label_layer).insert(text)
 
-    # MIM: met3 bottom plate on VSS, capm, via3 array to the met4 top plate
+    # MIM: met3 bottom plate on VSS, capm, via3 columns to met4 fingers on the top plate
+    # Magic counts met4 over capm as parasitic area capacitance to the bottom plate, which the
+    # capm between them would shield, so met4 covers only the via3 columns and a bar joining them.
     mim_y = channel_top + 2.5
     drawing.rect("capm", mim_x, mim_y, mim_x + MIM_SIDE, mim_y + MIM_SIDE)
     drawing.rect("met3", mim_x - 0.3, mim_y - 0.3, mim_x + MIM_SIDE + 0.3, mim_y + MIM_SIDE + 0.3)
-    drawing.rect("met4", mim_x, mim_y, mim_x + MIM_SIDE, mim_y + MIM_SIDE)
-    steps = int((MIM_SIDE - 0.8) // 1.0) + 1
-    inset = (MIM_SIDE - (steps - 1) * 1.0 - 0.2) / 2
-    for i in range(steps):
-        for j in range(steps):
-            vx, vy = mim_x + inset + i * 1.0, mim_y + inset + j * 1.0
-            drawing.rect("via3", vx, vy, vx + 0.2, vy + 0.2)
+    drawing.rect("met4", mim_x + 0.4, mim_y + 0.4, mim_x + MIM_SIDE - 0.4, mim_y + 0.9)
+    columns = 6
+    for column in range(columns):
+        cx = mim_x + 0.65 + column * (MIM_SIDE - 1.3) / (columns - 1)
+        cx = nm(cx) / 1000
+        drawing.rect("met4", cx - 0.25, mim_y + 0.4, cx + 0.25, mim_y + MIM_SIDE - 0.4)
+        for row in range(21):
+            vy = mim_y + 0.55 + row * 1.0
+            drawing.rect("via3", cx - 0.1, vy, cx + 0.1, vy + 0.2)
 
     # bottom plate strap down to the VSS track
     y = track_y["VSS"]
@@ -432,7 +436,7 @@ def draw(layout):
 
     # top plate strap on met4, down to the plate node's track through via3 and via2
     y = track_y[plate_node]
-    drawing.rect("met4", pl_strap_x - 0.5, y - 0.4, pl_strap_x + 0.5, mim_y + 1.0)
+    drawing.rect("met4", pl_strap_x - 0.5, y - 0.4, pl_strap_x + 0.5, mim_y + 0.9)
     drawing.rect("via3", pl_strap_x - 0.1, y - 0.1, pl_strap_x + 0.1, y + 0.1)
     drawing.rect("met3", pl_strap_x - 0.35, y - 0.35, pl_strap_x + 0.35, y + 0.35)
     drawing.rect("via2", pl_strap_x - 0.1, y - 0.1, pl_strap_x + 0.1, y + 0.1)
