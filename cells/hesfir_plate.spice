@@ -5,7 +5,7 @@ xdev VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL plate_devices
 * wire loads
 * The pool plate is not drawn yet. Its plate node and steering gates carry the totals that
 * signoff extract gives for the core's first plate, which layout/hesfir_tr.py draws with the
-* same code. 28 fF of the plate node's 39 fF is Magic's met4-over-capm area term on the top plate.
+* same code.
 cwpl PL VSS 39f
 cwcp CPL VSS 9f
 cwrp RPL VSS 11f
