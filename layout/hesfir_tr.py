@@ -444,12 +444,20 @@ def draw(layout):
 
 
 def render(gds, png):
+    """Writes the plot of the drawn cell that the documents show."""
+    import os
+
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds))
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    if properties.exists():
+        view.load_layer_props(str(properties))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1200, 400)
+    view.save_image(str(png), 1600, 260)
 
 
 def main():
