@@ -238,3 +238,16 @@ Outputs counted too early
    and a scratch impulse deck at tt, schematic), so a zero reference taken early shifted every width
    difference by up to 0.17 ns. The filter settles over the first periods after power-up, so the
    sequences count outputs from period 4 again.
+
+Narrow nwell over a row of small PMOS
+   The first GDS of the drawn core failed nwell.1 in KLayout and Magic: a group of 0.42 um PMOS got
+   an nwell 0.82 um tall, 0.2 um around the diffusion. The well now reaches 0.25 um above the row,
+   which makes every group's well at least 0.87 um tall.
+
+First plate read long against the pool plates
+   On the first extraction the core's first plate node carried 60 fF against the pool plates'
+   10 fF estimate, and the trgain readout of a 30 ns input on that plate came out 1.7 ns long
+   (fit residual 1.2 ns, tt, extracted core with schematic pool plates). 48 fF of it was Magic's
+   met4-to-met3 area term under a met4 sheet over the whole MIM. The top plate is now met4 fingers
+   over the via3 columns only (39 fF on the node), and the pool plate carries the first plate's
+   extracted totals, so the residual fell to 0.11 ns.

@@ -40,7 +40,8 @@ def box(x0, y0, x1, y1):
 
 
 # device strips
-# A strip is one diffusion: contacts ("c", net), gates ("g", net, l) and uncontacted joints ("j",).
+# A strip is one diffusion: contacts ("c", net), gates ("g", net, l), uncontacted joints ("j",)
+# between two gates and bare ends ("e",).
 
 def strip(kind, w, *elements, lvt=False):
     return {"kind": kind, "w": w, "elements": list(elements), "lvt": lvt}
@@ -55,7 +56,7 @@ def g(net, length=0.15):
 
 
 J = ("j",)
-BARE = ("e",)          # diffusion end with no contact
+BARE = ("e",)
 
 
 def mos(kind, drain, gate, source, w, length=0.15, lvt=False):
