@@ -64,7 +64,7 @@ run it 1 ns early and 1 ns late.
 ## Results
 
 Every row of the specification with its figures at tt, ss and ff. All figures come from the
-schematic (no layout exists yet), from the bench named in the Run column, as run by
+schematic (the drawn core is not used there yet), from the bench named in the Run column, as run by
 `signoff run signoff/hesfir.toml` in the CI run of this version (.ci/run in a fresh clone with an
 empty HOME, whose time is in CI time under doc/). Mismatch rows are the 3-sigma over 20 seeded samples at
 tt, and the pattern row the largest of the 20. The noise rows are estimates from .noise, as the
@@ -107,13 +107,39 @@ figure and reason, in `signoff/pending`.
 step_return and pattern_mismatch are the project's own rows. Rows at typical alone (mismatch, supply,
 notch, logic) have one figure.
 
+## Drawn core
+
+The tap cell hesfir_tr is drawn by `layout/hesfir_tr.py` with klayout.db (`make layout` writes
+build/layout/hesfir_tr.gds). Every device sits in one row, the gates' contacts in a line above it,
+and each net runs on its own met2 track in the channel above the row, reached by one met1 stub from
+each terminal. The 14 branch units are interleaved in the row (capture units at slots 2, 5, 10 and 13)
+between two shorted dummies, and the first plate's MIM sits above the channel over the plate's own
+devices, with the comparator next to them. Every port, including the pool buses DC, DR, SENSE, CP and
+RP, is labelled on its track. The same function draws the plate for a later hesfir_plate cell.
+
+![hesfir_tr](doc/layout.png)
+
+`signoff run signoff/hesfir_tr.toml` (kind analog) checks DRC, LVS and extraction and runs the
+`trgain` bench on the extracted core with three schematic pool plates, the real bias cells and the
+adder's and TOUT's input stages on OUT. The figures below are from that run in this version.
+
+| Row | Limit | tt | ss | ff | Run | Verdict |
+|---|---|---|---|---|---|---|
+| tr_gain | 0.384 to 0.416 | 0.4005 | 0.4027 | 0.3978 | trgain, extracted core | pending |
+
+The row is open because the bench's other cells have no layout yet, so signoff counts it as met on
+the schematic. The whole-filter benches in signoff/hesfir.toml still simulate the core's schematic.
+The pool plate's wire loads are the totals that `signoff extract` gives on the first plate's nets
+(39 fF on the plate node, 9 and 11 fF on the steering gates), so the figures in the table above,
+which were run with 10 fF and 1 fF, will move a little on the next CI run.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the build machine. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 is on `signoff/pending`. It also needs ngspice 45 with its d_cosim bridge to Icarus (ivlng), Yosys
-with read_slang, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, scipy
-and pytest (`requirements.txt`).
+with read_slang, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
+and pytest (`requirements.txt`), and a Python with the klayout module for the layout (`$PYTHON_EXE`).
 
 The long whole-filter benches run the synthesised controller in Icarus through d_cosim, with its
 outputs through kit buffers into the analog blocks (top level `hesfir_cosim`). Icarus there handles
@@ -144,6 +170,7 @@ settings four times tighter, and writes the comparison into doc/convergence.rst.
 |---|---|
 | cells/ | hand-written SPICE, one block a file, and the top level |
 | rtl/ | the controller in SystemVerilog |
+| layout/ | the drawn core's klayout.db script |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
 | scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, and the convergence comparison |
 | signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/) and `make convergence` (convergence/) |
