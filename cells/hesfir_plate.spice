@@ -6,7 +6,7 @@ xdev VDD VSS DC DR SENSE CP RP CSEL RSEL SNS PRE_N PL CPL RPL plate_devices
 * The pool plate is not drawn yet. Its plate node and steering gates carry the totals that
 * signoff extract gives for the core's first plate, which layout/hesfir_tr.py draws with the
 * same code.
-cwpl PL VSS 39f
+cwpl PL VSS 34f
 cwcp CPL VSS 9f
 cwrp RPL VSS 11f
 .ends hesfir_plate

@@ -249,5 +249,5 @@ First plate read long against the pool plates
    10 fF estimate, and the trgain readout of a 30 ns input on that plate came out 1.7 ns long
    (fit residual 1.2 ns, tt, extracted core with schematic pool plates). 48 fF of it was Magic's
    met4-to-met3 area term under a met4 sheet over the whole MIM. The top plate is now met4 fingers
-   over the via3 columns only (39 fF on the node), and the pool plate carries the first plate's
+   over the via3 columns only, and the pool plate carries the first plate's
    extracted totals, so the residual fell to 0.11 ns.

@@ -208,12 +208,12 @@ def floorplan():
                ("n", [mos("n", "O1", "SENSE", "KS", 1.0, 0.5, lvt=True), mos("n", "KS", "VCTL", "VSS", 1.0, 0.5),
                       mos("n", "O2", "O1", "VSS", 0.42, lvt=True)])]
 
-    # capture steering, trip latch, readout steering and output
-    groups += section(nand2("IN", "CAPEN", "GN"), inv("GN", "GP"), nand2("GN", "CD", "CP", 1.68, 1.28),
-                      nand2("GP", "CP", "CD"))
+    # trip latch, readout steering and output next to the comparator, then capture steering
     groups += section(nand2("O2", "LY", "TRIP"), nand3("TRIP", "RD", "RDEN", "LY"), nand2("RD", "RDEN", "RAN"),
                       nor2("TRIP", "RAN", "SR"), inv("SR", "SRN"), nand2("SRN", "RDU", "RP"),
                       nand2("SR", "RP", "RDU"), nor2("TRIP", "RAN", "OUT", 2.52, 0.84))
+    groups += section(nand2("IN", "CAPEN", "GN"), inv("GN", "GP"), nand2("GN", "CD", "CP", 1.68, 1.28),
+                      nand2("GP", "CP", "CD"))
     return groups, mim_at, plate_node
 
 
@@ -331,19 +331,20 @@ def spacing(first, second):
     return max(STUB_PITCH, pad(first) / 2 + pad(second) / 2 + 0.21, body(first) / 2 + body(second) / 2 + 0.25)
 
 
-def assign_tracks(spans):
-    """Left-edge packing of each net's span onto channel tracks."""
+def assign_tracks(spans, first=()):
+    """Packs each net's span onto the lowest channel track where it fits, the nets in first before the rest."""
     tracks = []
     assignment = {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(tracks):
-            if left >= end + 0.3:
-                tracks[index] = right
+    ordered = sorted(spans.items(), key=lambda item: (item[0] not in first, item[1][0]))
+    for net, (left, right) in ordered:
+        for index, taken in enumerate(tracks):
+            if all(left >= end + 0.3 or right <= start - 0.3 for start, end in taken):
+                taken.append((left, right))
                 assignment[net] = index
                 break
         else:
             assignment[net] = len(tracks)
-            tracks.append(right)
+            tracks.append([(left, right)])
     return assignment, len(tracks)
 
 
@@ -396,7 +397,9 @@ def draw(layout):
         if port not in pins:
             raise ValueError(f"port {port} has no device")
     spans = {net: (min(xs) - 0.25, max(xs) + 0.25) for net, xs in pins.items()}
-    assignment, count = assign_tracks(spans)
+    # The comparator's input and first-stage output and the plate node take the lowest tracks, so
+    # their stubs are short and cross few other nets; every fF on O1 delays the trip.
+    assignment, count = assign_tracks(spans, first=("O1", "SENSE", plate_node, "O2", "KS"))
     track_y = {net: TRACK_Y0 + TRACK_PITCH * index for net, index in assignment.items()}
     for net, (left, right) in spans.items():
         y = track_y[net]
