@@ -247,7 +247,9 @@ Narrow nwell over a row of small PMOS
 First plate read long against the pool plates
    On the first extraction the core's first plate node carried 60 fF against the pool plates'
    10 fF estimate, and the trgain readout of a 30 ns input on that plate came out 1.7 ns long
-   (fit residual 1.2 ns, tt, extracted core with schematic pool plates). 48 fF of it was Magic's
-   met4-to-met3 area term under a met4 sheet over the whole MIM. The top plate is now met4 fingers
-   over the via3 columns only, and the pool plate carries the first plate's
-   extracted totals, so the residual fell to 0.11 ns.
+   (fit residual 1.2 ns, tt, extracted core with schematic pool plates). 48 fF of it went to VSS,
+   largely from a met4 sheet over the whole MIM, which Magic counts as met4-to-met3 area capacitance
+   although the capm beneath shields it. The top plate is now met4 fingers over the via3 columns
+   only, which took 20 fF off the node, the plate node and comparator nets take the lowest channel
+   tracks, and the pool plate carries the first plate's extracted totals (34 fF on the plate node).
+   The largest residual is now 76 ps at tt (trgain, extracted core).

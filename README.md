@@ -125,13 +125,16 @@ adder's and TOUT's input stages on OUT. The figures below are from that run in t
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
-| tr_gain | 0.384 to 0.416 | 0.4005 | 0.4027 | 0.3978 | trgain, extracted core | pending |
+| tr_gain | 0.384 to 0.416 | 0.4061 | 0.4073 | 0.4037 | trgain, extracted core | pending |
 
 The row is open because the bench's other cells have no layout yet, so signoff counts it as met on
 the schematic. The whole-filter benches in signoff/hesfir.toml still simulate the core's schematic.
 The pool plate's wire loads are the totals that `signoff extract` gives on the first plate's nets
-(39 fF on the plate node, 9 and 11 fF on the steering gates), so the figures in the table above,
-which were run with 10 fF and 1 fF, will move a little on the next CI run.
+(34 fF on the plate node, 9 and 11 fF on the steering gates), so the figures in the table above,
+which were run with 10 fF and 1 fF, will move a little on the next CI run. Until hesfir.toml takes the layout key, its
+schematic core has no wire loads, so the first plate of each tap is 34 fF lighter than its pool
+plates there (in trcap at tt on the schematic, the first plate's zero-input width read 1.1 ns short
+of the pool plates').
 
 ## Tools
 
