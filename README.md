@@ -133,8 +133,8 @@ The pool plate's wire loads are the totals that `signoff extract` gives on the f
 (34 fF on the plate node, 9 and 11 fF on the steering gates), so the figures in the table above,
 which were run with 10 fF and 1 fF, will move a little on the next CI run. Until hesfir.toml takes the layout key, its
 schematic core has no wire loads, so the first plate of each tap is 34 fF lighter than its pool
-plates there (in trcap at tt on the schematic, the first plate's zero-input width read 1.1 ns short
-of the pool plates').
+plates there (in trcap at tt on the schematic, with a 39 fF pool plate load, the first plate's
+zero-input width read 1.2 ns short of the pool plates').
 
 ## Tools
 
