@@ -184,7 +184,9 @@ here where the first cut did not already cover it.
        switches turn off at least 50 ns before the next plate's turn on.
      - ``mm`` (pattern over the slots), ``step`` (``return_ps``, the output four periods after
        the 30 ns sample against the pedestal's, row ``step_return``), ``ctrlsim`` (hand-over
-       gaps)
+       gaps). The first ``mm`` run of the pooled plates still gave 111 ps rms, from the sense
+       switches (see :doc:`failures`, "Pattern over the pool slots in mismatch samples"), which
+       are now four times wider.
    * - 4
      - Output noise was 93.3 ps at ss, almost all from the adder's comparator.
      - fixed
@@ -198,16 +200,18 @@ here where the first cut did not already cover it.
      - ``gain``, ``mm``
    * - 6
      - TOUT width error of 0.341 ns at ss, against 0.03 ns for the cell alone.
-     - open
-     - The tap ORs are gone; the trace with both widths at one threshold on one kind of load is
-       not done yet.
-     - ``tout``
+     - fixed
+     - With the ORs gone the error was 0.235 ns at ss. A scratch deck with the tap's own output
+       NOR and line load in front of the mux, both widths at VDD/2, gave 0.155 ns at ss, so the
+       cause is the tap line's slow rise, which ``toutblk``'s sharp edges do not show. The mux
+       driver's first NMOS is now 1 um, and ``tout`` reads 0.139 ns at ss.
+     - ``tout`` at tt, ss and ff; see :doc:`failures`, "TOUT short at ss".
    * - 7
      - d_T of 2.47 ns at ss and O of 36.7 ns at ss.
      - open
-     - d_T is 3.19 ns at ss on the pooled plates and d_A 5.75 ns; both are on the pending list.
-       The crossings are not built.
-     - ``trcap``, ``addblk``; ``make crossings`` is pending.
+     - d_T was 3.19 ns at ss on the pooled plates and 2.03 ns with the wider sense switches
+       (schematic). d_A is 5.75 ns at ss. Both are on the pending list.
+     - ``trcap``, ``addblk``; ``make crossings`` (:doc:`crossings`).
    * - 8
      - A random sequence differed from the ideal filter by 0.13 to 0.44 ns rms, with a constant
        offset at tt.
@@ -217,6 +221,58 @@ here where the first cut did not already cover it.
      - ``gain``
    * - 9
      - The schematic pool plates lack the plate-node capacitance of the drawn first plate.
-     - open
-     - hesfir_plate carries an estimated 10 fF; the extracted figure waits for the drawn core.
-     - pending row ``drawn_core``
+     - fixed
+     - hesfir_plate carries the totals that ``signoff extract`` gives on the drawn first plate's
+       nets (35 fF on the plate node, 9 and 11 fF on the steering gates), and every whole-filter
+       bench runs the extracted core.
+     - ``trgain`` on the extracted core; every whole-filter bench
+
+Second round of the plan
+------------------------
+
+The plan's second round of findings came with the pooled plates. Each is listed with the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Case
+     - Status
+     - What was done
+     - Test or run
+   * - 10
+     - A shared capture bus left at the last plate's voltage would pass about 2 % of one sample
+       into the next.
+     - fixed
+     - There is no capture bus. Each plate has its own capture and readout steering NMOS from
+       the branch's shared drain, and the sense line is precharged with the plate it last read.
+     - ``step``, row ``step_return`` (the output four periods after the 30 ns sample against the
+       pedestal's, at most 20 ps)
+   * - 11
+     - Accuracy and cost budgets fight if the step sensitivity is truncation error.
+     - partly met
+     - The cause was a trip between breakpoints that the step control did not see. The CI's
+       settings hold every judged figure within 2 ps of settings four times tighter. The CI still
+       misses its CPU budget.
+     - ``make convergence`` (:doc:`convergence`), :doc:`ci_time`; pending row ``budget_ci_time``
+   * - 12
+     - The extracted first plate would differ from schematic pool plates.
+     - fixed
+     - The first plate is drawn by the same code as a later hesfir_plate, and the schematic pool
+       plates carry its extracted net totals.
+     - ``trgain`` (extracted core with three pool plates); ``mm`` pattern over the slots
+   * - 13
+     - Two plates could meet on the sense line at a slot hand-over.
+     - partly covered
+     - A plate's switches turn off on one CLK edge and the next plate's turn on at a later edge,
+       at least 50 ns apart at the controller's outputs.
+     - ``ctrlsim`` times every hand-over. The whole-filter run at ss and ff with the switch gates
+       saved is not made (pending row ``handover_gap``).
+   * - 14
+     - The adder stage's noise budget left nothing for its branches.
+     - fixed
+     - The adder's first stage is eight copies of the tap comparator's first stage with an 18 fF
+       band limit.
+     - ``noise`` at tt, ss and ff

@@ -282,3 +282,18 @@ TOUT short at ss
    output NOR, 40 fF of line, the adder's input gate and the mux gave 0.04, 0.155 and 0.007 ns at
    tt, ss and ff. An NMOS of 1 um in the driver's first stage in place of 0.5 um catches the slow
    rise earlier and gave 0.025, 0.066 and 0.043 ns there.
+
+Narrow nwell over a row of small PMOS
+   The first GDS of the drawn core failed nwell.1 in KLayout and Magic: a group of 0.42 um PMOS got
+   an nwell 0.82 um tall, 0.2 um around the diffusion. The well now reaches 0.25 um above the row,
+   which makes every group's well at least 0.87 um tall.
+
+First plate read long against the pool plates
+   On the first extraction the core's first plate node carried 60 fF against the pool plates'
+   10 fF estimate, and the trgain readout of a 30 ns input on that plate came out 1.7 ns long
+   (fit residual 1.2 ns, tt, extracted core with schematic pool plates). 48 fF of it went to VSS,
+   largely from a met4 sheet over the whole MIM, which Magic counts as met4-to-met3 area capacitance
+   although the capm beneath shields it. The top plate is now met4 fingers over the via3 columns
+   only, which took 20 fF off the node, the plate node and comparator nets take the lowest channel
+   tracks, and the pool plate carries the first plate's extracted totals (34 fF on the plate node).
+   The largest residual is now 76 ps at tt (trgain, extracted core).
