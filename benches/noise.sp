@@ -46,9 +46,9 @@ cadi adi_out 0 100f
 * its output noise density in V/sqrt(Hz) is S_I^0.5 in A/sqrt(Hz).
 * The readout plates sit 50 mV above VDD/2 to keep the comparator untripped and the branch
 * steered onto the plate.
-vtrr xtrr.xplate.pl 0 dc {vdd/2+0.05} ac 1
-vtrc xtrc.xplate.pl 0 dc {vdd/2} ac 1
-vtrw xtrw.xplate.pl 0 dc {vdd/2} ac 1
+vtrr xtrr.pl 0 dc {vdd/2+0.05} ac 1
+vtrc xtrc.pl 0 dc {vdd/2} ac 1
+vtrw xtrw.pl 0 dc {vdd/2} ac 1
 vadr xadr.plate 0 dc {vdd/2+0.05} ac 1
 vadi xadi.plate 0 dc {vdd/2} ac 1
 htrr trr_i 0 vtrr 1
