@@ -1,13 +1,14 @@
 addblk: hesfir_add alone on the real bias cells, OUT width against the tap widths
 
 .param vdd=1.8
+.param iref=10u
 .param edge=0.2n
 .option klu
 
 vdd vdd 0 {vdd}
 
 * reference current and bias
-iref 0 iref 10u
+iref 0 iref {iref}
 rref iref 0 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias

@@ -3,8 +3,10 @@ hesfir trip-point loop, phase margin
 * series source. VCTLR is a single gate, so the injection sees a far higher impedance
 * forward than back into VCTL.
 
+.param iref=10u
+
 vdd vdd 0 {vdd}
-iref 0 iref 10u
+iref 0 iref {iref}
 rref iref 0 10Meg
 
 xbias vdd 0 iref vbn vbc hesfir_bias

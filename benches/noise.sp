@@ -1,11 +1,12 @@
 noise: pulse-width noise of a tap register and the adder at 40 ns input, from .noise
 
 .param vdd=1.8
+.param iref=10u
 
 vdd vdd 0 {vdd}
 
 * reference current and bias
-iref vdd iref 10u
+iref vdd iref {iref}
 rref vdd iref 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias

@@ -1,7 +1,9 @@
 hesfir trip-point loop, start-up from a supply ramp
 
+.param iref=10u
+
 vdd vdd 0 pwl(0 0 1u {vdd})
-iref 0 iref pwl(0 0 1u 10u)
+iref 0 iref pwl(0 0 1u {iref})
 rref iref 0 10Meg
 
 xbias vdd 0 iref vbn vbc hesfir_bias
