@@ -10,7 +10,7 @@ DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp
 
-.PHONY: all setup demo ctrl benches test convergence clean
+.PHONY: all setup demo ctrl benches test convergence crossings clean
 
 all: ctrl benches
 
@@ -33,6 +33,10 @@ test: ctrl
 # the step bench at the CI's transient settings and four times tighter, tt and ss, into doc/convergence.rst
 convergence: all
 	python3 scripts/convergence.py
+
+# the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
+crossings:
+	python3 scripts/crossings.py
 
 ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 

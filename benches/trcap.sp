@@ -1,6 +1,7 @@
 trcap: hesfir_tr with a pool of 4 plates on the real bias cells, capture charge, gain and trip delay
 
 .param vdd=1.8
+.param iref=10u
 .param edge=0.2n
 .option klu
 
@@ -9,7 +10,7 @@ vdd vdd 0 {vdd}
 vddtr vddtr 0 {vdd}
 
 * reference current and bias
-iref vdd iref 10u
+iref vdd iref {iref}
 rref vdd iref 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
@@ -98,7 +99,7 @@ xadd vdd 0 vbn vbc vctl out low low low low low low low addout hesfir_add
 xtout vdd 0 out low low low low low low low tout hesfir_tout
 cwire out 0 40f
 
-.save v(out) v(sense) v(vbn) v(vbc) i(vddtr)
+.save v(out) v(sense) v(xdut.xplate.pl) v(vbn) v(vbc) i(vddtr)
 .tran 0.05n 2000n
 
 * OUT width in each period
@@ -122,6 +123,13 @@ cwire out 0 40f
 .meas tran ramp_a find v(sense) at=460n
 .meas tran ramp_b find v(sense) at=475n
 .meas tran out_fall when v(out)='vdd/2' td=460n fall=1
+
+* the same against the plate read in period 1
+* Near VDD/2 at ss, -40 C and 1.62 V the sense switch lets the sense line lag the plate by about
+* 0.2 V, and the line catches up just before the trip, so the figure from the sense line can even
+* come out negative there.
+.meas tran plate_a find v(xdut.xplate.pl) at=460n
+.meas tran plate_b find v(xdut.xplate.pl) at=475n
 
 * bias at the start of capture and of readout, W4 high
 .meas tran vbn_cap find v(vbn) at=1805n
@@ -157,5 +165,7 @@ cwire out 0 40f
 .meas tran vbc_read_mv param='1e3*vbc_read'
 .meas tran vbc_step_mv param='1e3*(vbc_read-vbc_cap)'
 .meas tran d_t_ns param='1e9*(out_fall-475n-15n*(ramp_b-vdd/2)/(ramp_a-ramp_b))'
+.meas tran d_tp_ns param='1e9*(out_fall-475n-15n*(plate_b-vdd/2)/(plate_a-plate_b))'
+.meas tran sense_lag_mv param='1e3*(ramp_b-plate_b)'
 
 .end

@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""Runs the block benches at the crossings of process, temperature, supply, passives and IREF, and writes doc/crossings.rst."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/crossings/hesfir_crossings.toml"
+OUT = Path("build/signoff/crossings")
+BENCHES = ("trcap", "addblk", "toutblk", "loop", "startup", "noise")
+WORKERS = 2
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+# what each bench must print
+NEEDED = {
+    "trcap": ("w0_ns", "w40_ns", "w4_0_ns", "w4_40_ns", "a3", "a4", "d_t_ns", "d_tp_ns", "q_worst_fc",
+              "vbn_step_mv", "vbc_step_mv"),
+    "addblk": ("y0_ns", "g0", "g1", "g2", "g3", "d_a_ns", "vmin_mv", "ramp_a", "ramp_b"),
+    "toutblk": ("err_ns", "skew_ns"),
+    "loop": ("pm_deg",),
+    "startup": ("settle_us",),
+    "noise": ("out_ps", "tap_ps", "adder_ps"),
+}
+
+# addblk drives every tap line with 31 ns pulses and samples the plate 302 and 308 ns into its run
+ADDER_TAP_NS = 31.0
+ADDER_RAMP_NS = 6.0
+TAP_GAINS = (0.21, 0.28, 0.28, 0.21)
+
+
+class Unread(Exception):
+    pass
+
+
+class Row:
+    """One judged figure: key, words, unit, bounds and the benches it comes from."""
+
+    def __init__(self, key, words, unit, low, high, runs):
+        self.key, self.words, self.unit, self.low, self.high, self.runs = key, words, unit, low, high, runs
+
+    def limit(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g} {self.unit}"
+        if self.low is not None:
+            return f"at least {self.low:g} {self.unit}" if self.low else f"above 0 {self.unit}"
+        return f"at most {self.high:g} {self.unit}"
+
+    def held(self, value):
+        # a figure that meets a lone maximum only by being negative is a broken measurement
+        if self.low is None and value < 0:
+            return False
+        if self.low is not None and (value < self.low or (self.low == 0 and value <= 0)):
+            return False
+        return self.high is None or value <= self.high
+
+
+ROWS = (
+    Row("tap_longest_ns", "Tap pulse at zero input (longest)", "ns", None, 46, ("trcap",)),
+    Row("tap_shortest_ns", "Tap pulse at 40 ns input (shortest)", "ns", 4, None, ("trcap",)),
+    Row("offset_ns", "Output offset O", "ns", 8, 40, ("trcap", "addblk")),
+    Row("output_max_ns", "Output at 40 ns input", "ns", None, 95, ("trcap", "addblk")),
+    Row("adder_margin_mv", "Adder plate above VDD/2 at the end of phase 2, zero input", "mV", 0, None,
+        ("trcap", "addblk")),
+    Row("gain_error_pct", "Worst tap gain error (a times g)", "%", None, 2, ("trcap", "addblk")),
+    Row("d_tp_ns", "Tap trip delay d_T, from the plate", "ns", None, 2, ("trcap",)),
+    Row("d_t_ns", "Tap trip delay d_T, from the sense line", "ns", None, 2, ("trcap",)),
+    Row("d_a_ns", "Adder trip delay d_A", "ns", None, 3, ("addblk",)),
+    Row("capture_fc", "Capture charge error, 0.5 to 2 ns pulses", "fC", None, 3, ("trcap",)),
+    Row("bias_step_mv", "VBN or VBC step, capture to readout", "mV", None, 0.5, ("trcap",)),
+    Row("noise_ps", "Output noise at 40 ns input (estimate)", "ps", None, 80, ("noise",)),
+    Row("tap_noise_ps", "Tap stage noise (estimate)", "ps", None, 15, ("noise",)),
+    Row("adder_noise_ps", "Adder stage noise (estimate)", "ps", None, 30, ("noise",)),
+    Row("pm_deg", "Trip-point loop phase margin", "deg", 45, None, ("loop",)),
+    Row("settle_us", "Trip-point loop start-up", "us", None, 20, ("startup",)),
+    Row("tout_err_ns", "TOUT width error into 2 pF", "ns", None, 0.2, ("toutblk",)),
+    Row("tout_skew_ns", "TOUT rise and fall delay difference", "ns", None, 0.1, ("toutblk",)),
+)
+
+
+def read_figures(text, names):
+    """{name: value} for the names, from 'name = value' lines; a missing or garbled figure is refused."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in names:
+            found[match[1]] = match[2]
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise Unread(f"{name} was not printed")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise Unread(f"{name} = {found[name]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise Unread(f"{name} = {found[name]} is not finite")
+    return figures
+
+
+def derive(printed):
+    """{row key: value} from the printed figures of each bench; rows whose benches are missing are left out."""
+    values = {}
+    tr = printed.get("trcap")
+    add = printed.get("addblk")
+
+    if tr:
+        values["tap_longest_ns"] = max(tr["w0_ns"], tr["w4_0_ns"])
+        values["tap_shortest_ns"] = min(tr["w40_ns"], tr["w4_40_ns"])
+        values["d_tp_ns"] = tr["d_tp_ns"]
+        values["d_t_ns"] = tr["d_t_ns"]
+        values["capture_fc"] = abs(tr["q_worst_fc"])
+        values["bias_step_mv"] = max(abs(tr["vbn_step_mv"]), abs(tr["vbc_step_mv"]))
+    if add:
+        values["d_a_ns"] = add["d_a_ns"]
+
+    # The adder is linear in the time its input branches run, so its output at the tap widths of
+    # this crossing follows from the addblk run at 31 ns by each tap's gain g_k. Taps 0 and 3 have
+    # three capture units, taps 1 and 2 four.
+    if tr and add:
+        g = (add["g0"], add["g1"], add["g2"], add["g3"])
+        zero = (tr["w0_ns"], tr["w4_0_ns"], tr["w4_0_ns"], tr["w0_ns"])
+        full = (tr["w40_ns"], tr["w4_40_ns"], tr["w4_40_ns"], tr["w40_ns"])
+        values["offset_ns"] = add["y0_ns"] + sum(gk * (ADDER_TAP_NS - w) for gk, w in zip(g, zero))
+        values["output_max_ns"] = add["y0_ns"] + sum(gk * (ADDER_TAP_NS - w) for gk, w in zip(g, full))
+        slope_v_per_ns = (add["ramp_a"] - add["ramp_b"]) / ADDER_RAMP_NS
+        longer_ns = sum(gk * (w - ADDER_TAP_NS) for gk, w in zip(g, zero))
+        values["adder_margin_mv"] = add["vmin_mv"] - 1000 * slope_v_per_ns * longer_ns
+        a = (tr["a3"], tr["a4"], tr["a4"], tr["a3"])
+        values["gain_error_pct"] = max(abs(ak * gk / nominal - 1) * 100
+                                       for ak, gk, nominal in zip(a, g, TAP_GAINS))
+
+    if "noise" in printed:
+        values["noise_ps"] = printed["noise"]["out_ps"]
+        values["tap_noise_ps"] = printed["noise"]["tap_ps"]
+        values["adder_noise_ps"] = printed["noise"]["adder_ps"]
+    if "loop" in printed:
+        values["pm_deg"] = printed["loop"]["pm_deg"]
+    if "startup" in printed:
+        values["settle_us"] = printed["startup"]["settle_us"]
+    if "toutblk" in printed:
+        values["tout_err_ns"] = printed["toutblk"]["err_ns"]
+        values["tout_skew_ns"] = printed["toutblk"]["skew_ns"]
+    return values
+
+
+def judge(values):
+    """(row, value or None, held) for every row; a row without a value is not held."""
+    return [(row, values.get(row.key), row.key in values and row.held(values[row.key])) for row in ROWS]
+
+
+def crossings(config=ROOT / CONFIG):
+    """The configuration's own corners, without those of the included limits."""
+    with open(config, "rb") as file:
+        return tomllib.load(file)["corner"]
+
+
+def folder(bench, corner):
+    return OUT / bench / corner
+
+
+def simulate(bench, corner):
+    """Runs one bench at one crossing and keeps its output and CPU time beside its run folder."""
+    out = folder(bench, corner)
+    command = ('TIMEFORMAT="cpu %U %S"; time signoff sim "$0" "$1" --corner "$2" --out "$3"; '
+               'echo "exit $?"')
+    run = subprocess.run(["bash", "-c", command, CONFIG, bench, corner, str(out)], cwd=ROOT,
+                         capture_output=True, text=True)
+    log = ROOT / out.parent / f"{corner}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(run.stdout + run.stderr)
+    return collect(bench, corner)
+
+
+def collect(bench, corner):
+    """(figures, CPU seconds) of a finished run, from its kept output and its run folder."""
+    log = ROOT / folder(bench, corner).parent / f"{corner}.log"
+    if not log.exists():
+        raise Unread("never run")
+    text = log.read_text()
+    status = re.findall(r"(?m)^exit (\d+)$", text)
+    times = re.findall(r"(?m)^cpu (\S+) (\S+)$", text)
+    cpu = sum(float(value) for value in times[-1]) if times else math.nan
+    if not status or status[-1] != "0":
+        raise Unread(f"signoff sim failed (see {log.relative_to(ROOT)})")
+    run = ROOT / folder(bench, corner) / "spec" / bench / corner
+    logs = [run / "run.log"] + ([run / "post.log"] if (run / "post.log").exists() else [])
+    try:
+        text = "\n".join(path.read_text() for path in logs)
+    except OSError as error:
+        raise Unread(str(error)) from None
+    return read_figures(text, NEEDED[bench]), cpu
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+
+
+def describe(corner):
+    passives = f"res and cap {corner.get('res', 'typical')}"
+    iref = corner.get("params", {}).get("iref", 10e-6) * 1e6
+    return (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:g}", passives, f"{iref:g}")
+
+
+def report(corners, verdicts, errors, cpu):
+    """The document's text and the exit status: 2 for a failed or unread run, 1 for a missed limit."""
+    names = [corner["name"] for corner in corners]
+    lines = ["Crossings",
+             "=========",
+             "",
+             "Generated by ``make crossings`` (scripts/crossings.py); do not edit. Every figure below is from",
+             "a schematic run (no layout exists yet) of the block bench named in the Run column, made by",
+             "``signoff sim signoff/crossings/hesfir_crossings.toml BENCH --corner CROSSING`` in that",
+             "``make crossings``. The whole-filter benches are not run here, because they cost about 50 CPU",
+             "seconds a period.",
+             "",
+             "The crossings pair each transistor corner with temperatures and passives that the CI corners",
+             "keep apart. IREF moves the ramp time as VDD C / IREF, so its two crossings sit at the two ends",
+             "of that range.",
+             ""]
+    lines += table(("Crossing", "Process", "Temp (C)", "VDD (V)", "Passives", "IREF (uA)"),
+                   [describe(corner) for corner in corners]) + [""]
+    lines += ["How the filter figures are formed",
+              "---------------------------------",
+              "",
+              "The tap pulses are trcap's widths of hesfir_tr with its pool, at zero input and at 40 ns with",
+              "three and four capture units. The adder output follows from addblk, which drives every tap line",
+              f"with {ADDER_TAP_NS:g} ns pulses, by moving each tap line to this crossing's width with the adder's",
+              "measured gain g_k. So O is the output at zero input, (t_A - 2.8 t_T) + d_A - 2.8 d_T, and the",
+              "output at 40 ns input must end by 195 ns, that is",
+              "95 ns after the phase-3 edge. The adder margin is how far its plate stays above VDD/2 at the",
+              "end of phase 2 with the zero-input tap pulses, found from addblk's plate level at 31 ns and",
+              "its readout slope. A tap's gain error is that of a_k times g_k against 0.21 or 0.28. The noise",
+              "figures are estimates from .noise through benches/noise_sum.py, as in CI.",
+              "",
+              "Results",
+              "-------",
+              ""]
+    body = []
+    misses = []
+    for index, row in enumerate(ROWS):
+        cells = []
+        for name in names:
+            result = verdicts[name][index]
+            _, value, held = result
+            if value is None:
+                cells.append("not run")
+            elif held:
+                cells.append(number(value))
+            else:
+                cells.append(f"**{number(value)}** (missed)")
+                misses.append((name, row, value))
+        body.append([row.words, row.limit(), ", ".join(row.runs)] + cells)
+    lines += table(["Figure", "Limit", "Run"] + names, body) + [""]
+    lines += ["Misses and failed runs", "----------------------", ""]
+    if not misses and not errors:
+        lines += ["Every figure met its limit at every crossing.", ""]
+    for name, row, value in misses:
+        note = " The figure is negative, so its measurement did not work there." if value < 0 and row.low is None else ""
+        lines.append(f"- {name}: {row.words.lower()} is {number(value)} {row.unit} against"
+                     f" {row.limit()} ({', '.join(row.runs)}).{note}")
+    for (bench, name), error in sorted(errors.items()):
+        lines.append(f"- {name}: ``{bench}`` gave no figures ({error}).")
+    if misses or errors:
+        lines.append("")
+    total = sum(value for value in cpu.values() if math.isfinite(value))
+    lines += [f"The {len(cpu)} runs took {total:.0f} CPU seconds in all, two at a time.", ""]
+    return "\n".join(lines), 2 if errors else 1 if misses else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reuse", action="store_true", help="read the kept runs instead of simulating")
+    args = parser.parse_args(argv)
+    corners = crossings()
+    jobs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]
+    step = collect if args.reuse else simulate
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {job: pool.submit(step, *job) for job in jobs}
+    printed = {corner["name"]: {} for corner in corners}
+    errors, cpu = {}, {}
+    for (bench, name), future in futures.items():
+        try:
+            printed[name][bench], cpu[bench, name] = future.result()
+        except Unread as error:
+            errors[bench, name] = str(error)
+    verdicts = {name: judge(derive(figures)) for name, figures in printed.items()}
+    text, status = report(corners, verdicts, errors, cpu)
+    (ROOT / "doc" / "crossings.rst").write_text(text)
+    print(text)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -137,6 +137,8 @@ CI (`.ci/run`) builds everything from source, runs `signoff run` on each configu
 
 Outside CI, `make convergence` runs the step bench at tt and ss at the CI's transient settings and at
 settings four times tighter, and writes the comparison into doc/convergence.rst.
+`make crossings` runs the block benches at the crossings of process, temperature, supply, passives and
+IREF, and writes their figures against the budgets into doc/crossings.rst.
 
 ## Repository
 
@@ -146,6 +148,6 @@ settings four times tighter, and writes the comparison into doc/convergence.rst.
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
 | scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, and the convergence comparison |
-| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/) and `make convergence` (convergence/) |
+| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/), `make convergence` (convergence/) and `make crossings` (crossings/) |
 | tests/ | unit tests of the measurements and scripts, the controller's Icarus testbench |
 | doc/ | design review, design failures, CI time, transient convergence |
