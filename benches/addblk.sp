@@ -3,6 +3,7 @@ addblk: hesfir_add alone on the real bias cells, OUT width against the tap width
 .param vdd=1.8
 .param iref=10u
 .param edge=0.2n
+.param tapw=31n
 .option klu
 
 vdd vdd 0 {vdd}
@@ -23,44 +24,45 @@ rrden rden_drive rden 500
 vrd rd_drive 0 pulse(0 {vdd} 100n {edge} {edge} {100n-edge} 200n)
 rrd rd_drive rd 500
 
-* tap pulses from 51 ns, 31 ns wide at zero input
-* Periods 0 and 1 have all four at 31 ns, periods 2 to 5 shorten tap 0 to 3 in turn
-* by 12 ns, and period 6 shortens all four.
+* tap pulses from 51 ns, tapw wide at zero input
+* Periods 0 and 1 have all four at tapw, periods 2 to 5 shorten tap 0 to 3 in turn
+* by 12 ns, and period 6 shortens all four. make crossings sets tapw to the tap register's
+* zero-input width at each crossing, so the plate margin and y0 are those of the filter there.
 vt0 t0_drive 0 pwl(
-+ 0 0 51n 0 {51n+edge} {vdd} 82n {vdd} {82n+edge} 0
-+ 251n 0 {251n+edge} {vdd} 282n {vdd} {282n+edge} 0
-+ 451n 0 {451n+edge} {vdd} 470n {vdd} {470n+edge} 0
-+ 651n 0 {651n+edge} {vdd} 682n {vdd} {682n+edge} 0
-+ 851n 0 {851n+edge} {vdd} 882n {vdd} {882n+edge} 0
-+ 1051n 0 {1051n+edge} {vdd} 1082n {vdd} {1082n+edge} 0
-+ 1251n 0 {1251n+edge} {vdd} 1270n {vdd} {1270n+edge} 0)
++ 0 0 51n 0 {51n+edge} {vdd} {51n+tapw} {vdd} {51n+tapw+edge} 0
++ 251n 0 {251n+edge} {vdd} {251n+tapw} {vdd} {251n+tapw+edge} 0
++ 451n 0 {451n+edge} {vdd} {451n+tapw-12n} {vdd} {451n+tapw-12n+edge} 0
++ 651n 0 {651n+edge} {vdd} {651n+tapw} {vdd} {651n+tapw+edge} 0
++ 851n 0 {851n+edge} {vdd} {851n+tapw} {vdd} {851n+tapw+edge} 0
++ 1051n 0 {1051n+edge} {vdd} {1051n+tapw} {vdd} {1051n+tapw+edge} 0
++ 1251n 0 {1251n+edge} {vdd} {1251n+tapw-12n} {vdd} {1251n+tapw-12n+edge} 0)
 rt0 t0_drive t0 500
 vt1 t1_drive 0 pwl(
-+ 0 0 51n 0 {51n+edge} {vdd} 82n {vdd} {82n+edge} 0
-+ 251n 0 {251n+edge} {vdd} 282n {vdd} {282n+edge} 0
-+ 451n 0 {451n+edge} {vdd} 482n {vdd} {482n+edge} 0
-+ 651n 0 {651n+edge} {vdd} 670n {vdd} {670n+edge} 0
-+ 851n 0 {851n+edge} {vdd} 882n {vdd} {882n+edge} 0
-+ 1051n 0 {1051n+edge} {vdd} 1082n {vdd} {1082n+edge} 0
-+ 1251n 0 {1251n+edge} {vdd} 1270n {vdd} {1270n+edge} 0)
++ 0 0 51n 0 {51n+edge} {vdd} {51n+tapw} {vdd} {51n+tapw+edge} 0
++ 251n 0 {251n+edge} {vdd} {251n+tapw} {vdd} {251n+tapw+edge} 0
++ 451n 0 {451n+edge} {vdd} {451n+tapw} {vdd} {451n+tapw+edge} 0
++ 651n 0 {651n+edge} {vdd} {651n+tapw-12n} {vdd} {651n+tapw-12n+edge} 0
++ 851n 0 {851n+edge} {vdd} {851n+tapw} {vdd} {851n+tapw+edge} 0
++ 1051n 0 {1051n+edge} {vdd} {1051n+tapw} {vdd} {1051n+tapw+edge} 0
++ 1251n 0 {1251n+edge} {vdd} {1251n+tapw-12n} {vdd} {1251n+tapw-12n+edge} 0)
 rt1 t1_drive t1 500
 vt2 t2_drive 0 pwl(
-+ 0 0 51n 0 {51n+edge} {vdd} 82n {vdd} {82n+edge} 0
-+ 251n 0 {251n+edge} {vdd} 282n {vdd} {282n+edge} 0
-+ 451n 0 {451n+edge} {vdd} 482n {vdd} {482n+edge} 0
-+ 651n 0 {651n+edge} {vdd} 682n {vdd} {682n+edge} 0
-+ 851n 0 {851n+edge} {vdd} 870n {vdd} {870n+edge} 0
-+ 1051n 0 {1051n+edge} {vdd} 1082n {vdd} {1082n+edge} 0
-+ 1251n 0 {1251n+edge} {vdd} 1270n {vdd} {1270n+edge} 0)
++ 0 0 51n 0 {51n+edge} {vdd} {51n+tapw} {vdd} {51n+tapw+edge} 0
++ 251n 0 {251n+edge} {vdd} {251n+tapw} {vdd} {251n+tapw+edge} 0
++ 451n 0 {451n+edge} {vdd} {451n+tapw} {vdd} {451n+tapw+edge} 0
++ 651n 0 {651n+edge} {vdd} {651n+tapw} {vdd} {651n+tapw+edge} 0
++ 851n 0 {851n+edge} {vdd} {851n+tapw-12n} {vdd} {851n+tapw-12n+edge} 0
++ 1051n 0 {1051n+edge} {vdd} {1051n+tapw} {vdd} {1051n+tapw+edge} 0
++ 1251n 0 {1251n+edge} {vdd} {1251n+tapw-12n} {vdd} {1251n+tapw-12n+edge} 0)
 rt2 t2_drive t2 500
 vt3 t3_drive 0 pwl(
-+ 0 0 51n 0 {51n+edge} {vdd} 82n {vdd} {82n+edge} 0
-+ 251n 0 {251n+edge} {vdd} 282n {vdd} {282n+edge} 0
-+ 451n 0 {451n+edge} {vdd} 482n {vdd} {482n+edge} 0
-+ 651n 0 {651n+edge} {vdd} 682n {vdd} {682n+edge} 0
-+ 851n 0 {851n+edge} {vdd} 882n {vdd} {882n+edge} 0
-+ 1051n 0 {1051n+edge} {vdd} 1070n {vdd} {1070n+edge} 0
-+ 1251n 0 {1251n+edge} {vdd} 1270n {vdd} {1270n+edge} 0)
++ 0 0 51n 0 {51n+edge} {vdd} {51n+tapw} {vdd} {51n+tapw+edge} 0
++ 251n 0 {251n+edge} {vdd} {251n+tapw} {vdd} {251n+tapw+edge} 0
++ 451n 0 {451n+edge} {vdd} {451n+tapw} {vdd} {451n+tapw+edge} 0
++ 651n 0 {651n+edge} {vdd} {651n+tapw} {vdd} {651n+tapw+edge} 0
++ 851n 0 {851n+edge} {vdd} {851n+tapw} {vdd} {851n+tapw+edge} 0
++ 1051n 0 {1051n+edge} {vdd} {1051n+tapw-12n} {vdd} {1051n+tapw-12n+edge} 0
++ 1251n 0 {1251n+edge} {vdd} {1251n+tapw-12n} {vdd} {1251n+tapw-12n+edge} 0)
 rt3 t3_drive t3 500
 
 xdut vdd 0 vbn vbc vctl t0 t1 t2 t3 inen rden rd pre_n out hesfir_add
@@ -77,6 +79,7 @@ cout out 0 100f
 .meas tran y5 trig v(out) val='vdd/2' td=1000n rise=1 targ v(out) val='vdd/2' td=1000n fall=1
 .meas tran y6 trig v(out) val='vdd/2' td=1200n rise=1 targ v(out) val='vdd/2' td=1200n fall=1
 .meas tran y0_ns param='1e9*y1'
+.meas tran tap_ns param='1e9*tapw'
 .meas tran g0 param='(y2-y1)/12n'
 .meas tran g1 param='(y3-y1)/12n'
 .meas tran g2 param='(y4-y1)/12n'

@@ -238,3 +238,30 @@ Outputs counted too early
    and a scratch impulse deck at tt, schematic), so a zero reference taken early shifted every width
    difference by up to 0.17 ns. The filter settles over the first periods after power-up, so the
    sequences count outputs from period 4 again.
+
+Adder bench at the ramp-time extremes
+   ``make crossings`` first ran ``addblk`` with its fixed 31 ns tap pulses. With 11 uA at 1.62 V and
+   low capacitance the four pulses took the plate to VDD/2 within phase 2, so the adder tripped early
+   and one branch gain read zero. With 9 uA at 1.98 V and high capacitance the period with all four
+   taps shortened ran its output past the end of the bench. A tap's zero-input width scales with the
+   ramp time (25.3 and 43.5 ns at those crossings), while the bench's did not. ``addblk`` now takes
+   its tap width as a parameter (tapw, 31 ns by default as in CI), and ``make crossings`` sets it to
+   ``trcap``'s zero-input width at each crossing, so the plate margin and the zero-input output are
+   the filter's own there.
+
+Trip delay read from the sense line
+   At ss, -40 C and 1.62 V with low passives, ``trcap``'s d_T came out at -2.94 ns, and at -1.38 ns
+   at ff, -40 C and 1.62 V (``make crossings``, schematic). In the ss case the sense line stood
+   185 mV above the plate 25 ns into the readout and caught up just before the trip, so the straight
+   line through two sense-line samples reached VDD/2 after the comparator had tripped. ``trcap`` now
+   also extrapolates the plate's own ramp (``d_tp_ns``), which is the delay that the output offset
+   counts. It reads 6.08 and 2.93 ns at those two crossings against the 2 ns budget, so the sense
+   switch's lag near VDD/2 costs more at the cold, low-supply crossings than the CI's ss figure shows.
+   d_T stays on the pending list.
+
+Output offset at the long-ramp crossing
+   With 9 uA, 1.98 V and high capacitance at tt (ramp time about 1.38 of nominal), the zero-input
+   output O is 40.5 ns against the 8 to 40 ns window (``make crossings``, schematic). O scales with
+   the ramp time, and it is already 26.4 ns at tt (``step``), where the plan expected about 20 ns.
+   It is not mended, because a shorter adder readout ramp moves every CI figure. The output at 40 ns
+   input is 79.7 ns there, inside the 95 ns that phases 3 and 4 leave.

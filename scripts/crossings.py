@@ -21,15 +21,14 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NEEDED = {
     "trcap": ("w0_ns", "w40_ns", "w4_0_ns", "w4_40_ns", "a3", "a4", "d_t_ns", "d_tp_ns", "q_worst_fc",
               "vbn_step_mv", "vbc_step_mv"),
-    "addblk": ("y0_ns", "g0", "g1", "g2", "g3", "d_a_ns", "vmin_mv", "ramp_a", "ramp_b"),
-    "toutblk": ("err_ns", "skew_ns"),
+    "addblk": ("tap_ns", "y0_ns", "g0", "g1", "g2", "g3", "d_a_ns", "vmin_mv", "ramp_a", "ramp_b"),
+    "toutblk": ("skew_ns",),
     "loop": ("pm_deg",),
     "startup": ("settle_us",),
     "noise": ("out_ps", "tap_ps", "adder_ps"),
 }
 
-# addblk drives every tap line with 31 ns pulses and samples the plate 302 and 308 ns into its run
-ADDER_TAP_NS = 31.0
+# addblk samples its plate 302 and 308 ns into its run
 ADDER_RAMP_NS = 6.0
 TAP_GAINS = (0.21, 0.28, 0.28, 0.21)
 
@@ -78,8 +77,7 @@ ROWS = (
     Row("adder_noise_ps", "Adder stage noise (estimate)", "ps", None, 30, ("noise",)),
     Row("pm_deg", "Trip-point loop phase margin", "deg", 45, None, ("loop",)),
     Row("settle_us", "Trip-point loop start-up", "us", None, 20, ("startup",)),
-    Row("tout_err_ns", "TOUT width error into 2 pF", "ns", None, 0.2, ("toutblk",)),
-    Row("tout_skew_ns", "TOUT rise and fall delay difference", "ns", None, 0.1, ("toutblk",)),
+    Row("tout_skew_ns", "TOUT rise less fall delay into 2 pF", "ns", None, 0.1, ("toutblk",)),
 )
 
 
@@ -119,17 +117,18 @@ def derive(printed):
     if add:
         values["d_a_ns"] = add["d_a_ns"]
 
-    # The adder is linear in the time its input branches run, so its output at the tap widths of
-    # this crossing follows from the addblk run at 31 ns by each tap's gain g_k. Taps 0 and 3 have
-    # three capture units, taps 1 and 2 four.
+    # addblk drives its tap lines with trcap's zero-input width at this crossing. The adder is
+    # linear in the time its input branches run, so the small step to the four-unit taps' width
+    # and the output at 40 ns input follow by each tap's gain g_k. Taps 0 and 3 have three capture
+    # units, taps 1 and 2 four.
     if tr and add:
         g = (add["g0"], add["g1"], add["g2"], add["g3"])
         zero = (tr["w0_ns"], tr["w4_0_ns"], tr["w4_0_ns"], tr["w0_ns"])
         full = (tr["w40_ns"], tr["w4_40_ns"], tr["w4_40_ns"], tr["w40_ns"])
-        values["offset_ns"] = add["y0_ns"] + sum(gk * (ADDER_TAP_NS - w) for gk, w in zip(g, zero))
-        values["output_max_ns"] = add["y0_ns"] + sum(gk * (ADDER_TAP_NS - w) for gk, w in zip(g, full))
+        values["offset_ns"] = add["y0_ns"] + sum(gk * (add["tap_ns"] - w) for gk, w in zip(g, zero))
+        values["output_max_ns"] = add["y0_ns"] + sum(gk * (add["tap_ns"] - w) for gk, w in zip(g, full))
         slope_v_per_ns = (add["ramp_a"] - add["ramp_b"]) / ADDER_RAMP_NS
-        longer_ns = sum(gk * (w - ADDER_TAP_NS) for gk, w in zip(g, zero))
+        longer_ns = sum(gk * (w - add["tap_ns"]) for gk, w in zip(g, zero))
         values["adder_margin_mv"] = add["vmin_mv"] - 1000 * slope_v_per_ns * longer_ns
         a = (tr["a3"], tr["a4"], tr["a4"], tr["a3"])
         values["gain_error_pct"] = max(abs(ak * gk / nominal - 1) * 100
@@ -144,7 +143,6 @@ def derive(printed):
     if "startup" in printed:
         values["settle_us"] = printed["startup"]["settle_us"]
     if "toutblk" in printed:
-        values["tout_err_ns"] = printed["toutblk"]["err_ns"]
         values["tout_skew_ns"] = printed["toutblk"]["skew_ns"]
     return values
 
@@ -164,12 +162,13 @@ def folder(bench, corner):
     return OUT / bench / corner
 
 
-def simulate(bench, corner):
+def simulate(bench, corner, at=()):
     """Runs one bench at one crossing and keeps its output and CPU time beside its run folder."""
     out = folder(bench, corner)
-    command = ('TIMEFORMAT="cpu %U %S"; time signoff sim "$0" "$1" --corner "$2" --out "$3"; '
+    command = ('TIMEFORMAT="cpu %U %S"; time signoff sim "$0" "$1" --corner "$2" --out "$3" "${@:4}"; '
                'echo "exit $?"')
-    run = subprocess.run(["bash", "-c", command, CONFIG, bench, corner, str(out)], cwd=ROOT,
+    extra = [f"--at={name}={value:.6g}" for name, value in at]
+    run = subprocess.run(["bash", "-c", command, CONFIG, bench, corner, str(out)] + extra, cwd=ROOT,
                          capture_output=True, text=True)
     log = ROOT / out.parent / f"{corner}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -188,7 +187,11 @@ def collect(bench, corner):
     cpu = sum(float(value) for value in times[-1]) if times else math.nan
     if not status or status[-1] != "0":
         raise Unread(f"signoff sim failed (see {log.relative_to(ROOT)})")
-    run = ROOT / folder(bench, corner) / "spec" / bench / corner
+    # a run with --at has the parameter in its folder's name
+    runs = [path for path in (ROOT / folder(bench, corner) / "spec" / bench).glob(f"{corner}*") if path.is_dir()]
+    if len(runs) != 1:
+        raise Unread(f"{len(runs)} run folders")
+    run = runs[0]
     logs = [run / "run.log"] + ([run / "post.log"] if (run / "post.log").exists() else [])
     try:
         text = "\n".join(path.read_text() for path in logs)
@@ -218,7 +221,7 @@ def describe(corner):
     return (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:g}", passives, f"{iref:g}")
 
 
-def report(corners, verdicts, errors, cpu):
+def report(corners, verdicts, errors, cpu, reused=()):
     """The document's text and the exit status: 2 for a failed or unread run, 1 for a missed limit."""
     names = [corner["name"] for corner in corners]
     lines = ["Crossings",
@@ -229,10 +232,18 @@ def report(corners, verdicts, errors, cpu):
              "``signoff sim signoff/crossings/hesfir_crossings.toml BENCH --corner CROSSING`` in that",
              "``make crossings``. The whole-filter benches are not run here, because they cost about 50 CPU",
              "seconds a period.",
-             "",
+             ""]
+    if reused:
+        lines += ["This copy was written by ``scripts/crossings.py --reuse``, which read the kept runs of",
+                  ", ".join(f"``{bench}``" for bench in reused[:-1]) + f" and ``{reused[-1]}`` from the last full"
+                  + " ``make crossings``"
+                  + (" and ran the others again." if len(reused) < len(BENCHES) else "."),
+                  ""]
+    lines += [
              "The crossings pair each transistor corner with temperatures and passives that the CI corners",
-             "keep apart. IREF moves the ramp time as VDD C / IREF, so its two crossings sit at the two ends",
-             "of that range.",
+             "keep apart. Slow and hot and fast and cold keep their own corner's passives. IREF moves the",
+             "ramp time as VDD C / IREF, so its two crossings sit at the two ends of that range, about 0.72",
+             "and 1.38 of nominal.",
              ""]
     lines += table(("Crossing", "Process", "Temp (C)", "VDD (V)", "Passives", "IREF (uA)"),
                    [describe(corner) for corner in corners]) + [""]
@@ -240,14 +251,18 @@ def report(corners, verdicts, errors, cpu):
               "---------------------------------",
               "",
               "The tap pulses are trcap's widths of hesfir_tr with its pool, at zero input and at 40 ns with",
-              "three and four capture units. The adder output follows from addblk, which drives every tap line",
-              f"with {ADDER_TAP_NS:g} ns pulses, by moving each tap line to this crossing's width with the adder's",
-              "measured gain g_k. So O is the output at zero input, (t_A - 2.8 t_T) + d_A - 2.8 d_T, and the",
-              "output at 40 ns input must end by 195 ns, that is",
-              "95 ns after the phase-3 edge. The adder margin is how far its plate stays above VDD/2 at the",
-              "end of phase 2 with the zero-input tap pulses, found from addblk's plate level at 31 ns and",
-              "its readout slope. A tap's gain error is that of a_k times g_k against 0.21 or 0.28. The noise",
+              "three and four capture units. addblk then runs at the same crossing with every tap line driven",
+              "by trcap's zero-input width, so its output is the filter's zero-input output O, which is",
+              "(t_A - 2.8 t_T) + d_A - 2.8 d_T. The output at 40 ns input follows from the shorter tap",
+              "widths and the adder's measured gains g_k, and must end by 195 ns, that is 95 ns after the",
+              "phase-3 edge. The adder margin is how far its plate stays above VDD/2 at the end of phase 2",
+              "with the zero-input tap pulses, from the same addblk run. A tap's gain error is that of a_k",
+              "times g_k against 0.21 or 0.28. The noise",
               "figures are estimates from .noise through benches/noise_sum.py, as in CI.",
+              "",
+              "d_T is given twice. The plate's ramp extrapolated to VDD/2 is the reference that O needs, and",
+              "the sense line's is the older figure. The two differ wherever the sense switch lets the sense",
+              "line trail the plate near VDD/2.",
               "",
               "Results",
               "-------",
@@ -273,35 +288,70 @@ def report(corners, verdicts, errors, cpu):
         lines += ["Every figure met its limit at every crossing.", ""]
     for name, row, value in misses:
         note = " The figure is negative, so its measurement did not work there." if value < 0 and row.low is None else ""
-        lines.append(f"- {name}: {row.words.lower()} is {number(value)} {row.unit} against"
+        words = row.words[0].lower() + row.words[1:] if row.words[1].islower() else row.words
+        lines.append(f"- {name}: {words} is {number(value)} {row.unit} against"
                      f" {row.limit()} ({', '.join(row.runs)}).{note}")
     for (bench, name), error in sorted(errors.items()):
         lines.append(f"- {name}: ``{bench}`` gave no figures ({error}).")
     if misses or errors:
         lines.append("")
     total = sum(value for value in cpu.values() if math.isfinite(value))
-    lines += [f"The {len(cpu)} runs took {total:.0f} CPU seconds in all, two at a time.", ""]
+    lines += [f"The {len(cpu)} runs of ``signoff sim`` took {total:.0f} CPU seconds in all, two at a time.", ""]
     return "\n".join(lines), 2 if errors else 1 if misses else 0
+
+
+def register_and_adder(corner, run):
+    """trcap, then addblk with its tap lines at trcap's zero-input width; an error of either is kept."""
+    results = {}
+    try:
+        results["trcap"] = run("trcap", corner)
+    except Unread as error:
+        return {"trcap": error, "addblk": Unread("no tap width from trcap")}
+    width = results["trcap"][0]["w0_ns"] * 1e-9
+    try:
+        results["addblk"] = run("addblk", corner, (("tapw", width),))
+    except Unread as error:
+        results["addblk"] = error
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reuse", action="store_true", help="read the kept runs instead of simulating")
+    parser.add_argument("--rerun", nargs="+", choices=BENCHES, default=(),
+                        help="with --reuse, simulate these benches again")
     args = parser.parse_args(argv)
     corners = crossings()
-    jobs = [(bench, corner["name"]) for corner in corners for bench in BENCHES]
-    step = collect if args.reuse else simulate
+
+    def run(bench, corner, at=()):
+        if args.reuse and bench not in args.rerun:
+            return collect(bench, corner)
+        return simulate(bench, corner, at)
+
+    # the long trcap runs go first, each followed by its adder run
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {job: pool.submit(step, *job) for job in jobs}
+        pairs = {corner["name"]: pool.submit(register_and_adder, corner["name"], run) for corner in corners}
+        others = {(bench, corner["name"]): pool.submit(run, bench, corner["name"])
+                  for corner in corners for bench in BENCHES if bench not in ("trcap", "addblk")}
+    outcomes = {}
+    for name, future in pairs.items():
+        for bench, result in future.result().items():
+            outcomes[bench, name] = result
+    for key, future in others.items():
+        try:
+            outcomes[key] = future.result()
+        except Unread as error:
+            outcomes[key] = error
     printed = {corner["name"]: {} for corner in corners}
     errors, cpu = {}, {}
-    for (bench, name), future in futures.items():
-        try:
-            printed[name][bench], cpu[bench, name] = future.result()
-        except Unread as error:
-            errors[bench, name] = str(error)
+    for (bench, name), result in outcomes.items():
+        if isinstance(result, Unread):
+            errors[bench, name] = str(result)
+        else:
+            printed[name][bench], cpu[bench, name] = result
     verdicts = {name: judge(derive(figures)) for name, figures in printed.items()}
-    text, status = report(corners, verdicts, errors, cpu)
+    reused = [bench for bench in BENCHES if args.reuse and bench not in args.rerun]
+    text, status = report(corners, verdicts, errors, cpu, reused)
     (ROOT / "doc" / "crossings.rst").write_text(text)
     print(text)
     return status

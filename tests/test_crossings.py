@@ -10,9 +10,9 @@ import crossings  # noqa: E402
 TRCAP = {"w0_ns": 30.0, "w40_ns": 18.0, "w4_0_ns": 30.0, "w4_40_ns": 14.0, "a3": 0.3, "a4": 0.4,
          "d_t_ns": 1.2, "d_tp_ns": 1.3, "q_worst_fc": -0.4,
          "vbn_step_mv": 0.1, "vbc_step_mv": -0.2}
-ADDBLK = {"y0_ns": 20.0, "g0": 0.7, "g1": 0.7, "g2": 0.7, "g3": 0.7, "d_a_ns": 1.1, "vmin_mv": 100.0,
+ADDBLK = {"tap_ns": 31.0, "y0_ns": 20.0, "g0": 0.7, "g1": 0.7, "g2": 0.7, "g3": 0.7, "d_a_ns": 1.1, "vmin_mv": 100.0,
           "ramp_a": 0.95, "ramp_b": 0.89}
-OTHERS = {"toutblk": {"err_ns": 0.05, "skew_ns": 0.03}, "loop": {"pm_deg": 70.0},
+OTHERS = {"toutblk": {"skew_ns": 0.03}, "loop": {"pm_deg": 70.0},
           "startup": {"settle_us": 2.0}, "noise": {"out_ps": 60.0, "tap_ps": 12.0, "adder_ps": 25.0}}
 
 
@@ -129,6 +129,24 @@ def test_report_marks_misses_and_failures():
     assert status == 0 and "missed" not in text
     bad = crossings.judge(crossings.derive(printed(addblk={"d_a_ns": 3.5})))
     text, status = crossings.report(corners, {"hot": good, "cold": bad}, {}, {})
-    assert status == 1 and "**3.5** (missed)" in text and "- cold: adder trip delay" in text
+    assert status == 1 and "**3.5** (missed)" in text and "- cold: adder trip delay d_A is 3.5 ns" in text
     text, status = crossings.report(corners, {"hot": good, "cold": bad}, {("noise", "hot"): "never run"}, {})
     assert status == 2 and "``noise`` gave no figures" in text
+
+
+def test_adder_runs_at_the_registers_width():
+    calls = []
+
+    def run(bench, corner, at=()):
+        calls.append((bench, corner, at))
+        return (TRCAP | {"w0_ns": 24.5}, 300.0) if bench == "trcap" else (ADDBLK, 60.0)
+
+    results = crossings.register_and_adder("cold", run)
+    assert calls[1] == ("addblk", "cold", (("tapw", pytest.approx(24.5e-9)),))
+    assert results["addblk"] == (ADDBLK, 60.0)
+
+    def failing(bench, corner, at=()):
+        raise crossings.Unread("signoff sim failed")
+
+    results = crossings.register_and_adder("cold", failing)
+    assert isinstance(results["trcap"], crossings.Unread) and isinstance(results["addblk"], crossings.Unread)
