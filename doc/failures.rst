@@ -265,3 +265,9 @@ Output offset at the long-ramp crossing
    the ramp time, and it is already 26.4 ns at tt (``step``), where the plan expected about 20 ns.
    It is not mended, because a shorter adder readout ramp moves every CI figure. The output at 40 ns
    input is 79.7 ns there, inside the 95 ns that phases 3 and 4 leave.
+
+Cascode bias step between capture and readout
+   ``trcap`` reads VBC 2.92 mV higher at the start of readout than at the start of capture at tt
+   (``signoff sim``, schematic), and 1.4 to 3.8 mV at the crossings, against the 0.5 mV budget. VBN
+   moves by under 0.1 mV. The tap gain errors stay within 1.9 % at every crossing. The cause is not
+   traced yet.

@@ -32,6 +32,9 @@ NEEDED = {
 ADDER_RAMP_NS = 6.0
 TAP_GAINS = (0.21, 0.28, 0.28, 0.21)
 
+# the whole filter's zero-input output width at tt, from the step bench in the CI run
+STEP_TT_NS = 26.40
+
 
 class Unread(Exception):
     pass
@@ -153,9 +156,12 @@ def judge(values):
 
 
 def crossings(config=ROOT / CONFIG):
-    """The configuration's own corners, without those of the included limits."""
+    """The typical corner of the included limits as a reference, then the configuration's own corners."""
     with open(config, "rb") as file:
-        return tomllib.load(file)["corner"]
+        own = tomllib.load(file)
+    with open(ROOT / own["include"], "rb") as file:
+        typical = [corner for corner in tomllib.load(file)["corner"] if corner["name"] == "tt"]
+    return typical + own["corner"]
 
 
 def folder(bench, corner):
@@ -221,7 +227,7 @@ def describe(corner):
     return (corner["name"], corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:g}", passives, f"{iref:g}")
 
 
-def report(corners, verdicts, errors, cpu, reused=()):
+def report(corners, verdicts, errors, cpu, reused=False, again=()):
     """The document's text and the exit status: 2 for a failed or unread run, 1 for a missed limit."""
     names = [corner["name"] for corner in corners]
     lines = ["Crossings",
@@ -234,17 +240,23 @@ def report(corners, verdicts, errors, cpu, reused=()):
              "seconds a period.",
              ""]
     if reused:
-        lines += ["This copy was written by ``scripts/crossings.py --reuse``, which read the kept runs of",
-                  ", ".join(f"``{bench}``" for bench in reused[:-1]) + f" and ``{reused[-1]}`` from the last full"
-                  + " ``make crossings``"
-                  + (" and ran the others again." if len(reused) < len(BENCHES) else "."),
+        lines += ["This copy was written by ``scripts/crossings.py --reuse``, which read the kept runs of the",
+                  "last full ``make crossings`` and simulated "
+                  + ("; ".join(again) if again else "nothing") + " again.",
                   ""]
     lines += [
              "The crossings pair each transistor corner with temperatures and passives that the CI corners",
              "keep apart. Slow and hot and fast and cold keep their own corner's passives. IREF moves the",
              "ramp time as VDD C / IREF, so its two crossings sit at the two ends of that range, about 0.72",
-             "and 1.38 of nominal.",
+             "and 1.38 of nominal. The typical corner tt runs too, as a reference, and shows which misses",
+             "are not the crossings' own.",
              ""]
+    typical = dict((row.key, value) for row, value, _ in verdicts.get("tt", ()))
+    if typical.get("offset_ns") is not None:
+        lines += [f"Note that the block figures give O = {typical['offset_ns']:.2f} ns at tt, where the whole",
+                  f"filter's zero-input width is {STEP_TT_NS:.2f} ns (``step`` in the CI run), so O here is an",
+                  "estimate to within about that difference, not a replacement for the whole-filter figure.",
+                  ""]
     lines += table(("Crossing", "Process", "Temp (C)", "VDD (V)", "Passives", "IREF (uA)"),
                    [describe(corner) for corner in corners]) + [""]
     lines += ["How the filter figures are formed",
@@ -323,9 +335,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = crossings()
 
+    simulated = set()
+
+    # a run that was never kept is simulated even with --reuse
     def run(bench, corner, at=()):
-        if args.reuse and bench not in args.rerun:
+        kept = (ROOT / folder(bench, corner).parent / f"{corner}.log").exists()
+        if args.reuse and bench not in args.rerun and kept:
             return collect(bench, corner)
+        simulated.add((bench, corner))
         return simulate(bench, corner, at)
 
     # the long trcap runs go first, each followed by its adder run
@@ -350,8 +367,13 @@ def main(argv=None):
         else:
             printed[name][bench], cpu[bench, name] = result
     verdicts = {name: judge(derive(figures)) for name, figures in printed.items()}
-    reused = [bench for bench in BENCHES if args.reuse and bench not in args.rerun]
-    text, status = report(corners, verdicts, errors, cpu, reused)
+    again = []
+    if args.reuse:
+        for bench in BENCHES:
+            names = [corner["name"] for corner in corners if (bench, corner["name"]) in simulated]
+            if names:
+                again.append(f"``{bench}`` at " + ("every corner" if len(names) == len(corners) else ", ".join(names)))
+    text, status = report(corners, verdicts, errors, cpu, args.reuse, again)
     (ROOT / "doc" / "crossings.rst").write_text(text)
     print(text)
     return status
