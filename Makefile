@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings clean
 
 all: ctrl benches layout
 
@@ -43,6 +43,10 @@ layout:
 # doc/layout.png from the GDS
 layout-plot:
 	$(PYTHON_EXE) layout/hesfir_tr.py --png
+
+# the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
+crossings:
+	python3 scripts/crossings.py
 
 ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 
