@@ -144,10 +144,11 @@ because its 20 samples each run the whole filter for thirteen periods.
 Measured
 --------
 
-The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, at the
-version before the pending list gained its pattern row) took 3,697 s of wall time and 23,535
-CPU-seconds, with the spec check at 3,670 s and the planted fault at 21 s. Two runs of ``make
-convergence`` shared the machine for most of it. That is about twice the 12,000-second budget, so
-the run would not land on a 2-core machine, and the budget stays on the pending list. The spec
-check ran the mismatch samples and the gain bench first, and the transistor-controller ``tout``
-bench and the notch bench last.
+The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, on the
+version with the drawn core) took 4,533 s of wall time and 33,655 CPU-seconds of user time, with
+the spec check of signoff/hesfir.toml at 4,424 s, its planted fault at 33 s and the whole run of
+signoff/hesfir_tr.toml at under 2 minutes. Two low-priority runs of ``make crossings`` shared the
+machine for all of it. The whole-filter benches now simulate the extracted core, whose wiring
+capacitance costs more time points than the schematic's estimated loads, and the previous run on
+the schematic core had taken 23,535 CPU-seconds. That is nearly three times the 12,000-second
+budget, so the run would not land on a 2-core machine, and the budget stays on the pending list.

@@ -30,7 +30,7 @@ x[n] in phase 1 of period n and is read onto T_k in phase 2 of period n + k, so 
 along a delay line and the plates of a tap differ only by their capacitors and switches. The adder
 integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so OUT is a pulse of width
 O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run,
-schematic: 26.40 ns at tt, 24.37 ns at ss, 20.70 ns at ff).
+extracted core: 15.96 ns at tt, 16.57 ns at ss, 10.80 ns at ff).
 
 | Cell | File | Function |
 |---|---|---|
@@ -63,36 +63,38 @@ run it 1 ns early and 1 ns late.
 
 ## Results
 
-Every row of the specification with its figures at tt, ss and ff. All figures come from the
-schematic (the drawn core is not used there yet), from the bench named in the Run column, as run by
-`signoff run signoff/hesfir.toml` in the CI run of this version (.ci/run in a fresh clone with an
-empty HOME, whose time is in CI time under doc/). Mismatch rows are the 3-sigma over 20 seeded samples at
-tt, and the pattern row the largest of the 20. The noise rows are estimates from .noise, as the
-specification asks. Rows without figures are not built yet. Everything not met is listed, with its
-figure and reason, in `signoff/pending`.
+Every row of the specification with its figures at tt, ss and ff. The figures come from the
+extracted core (hesfir_tr) with the other cells' schematics, from the bench named in the Run column,
+as run by `signoff run signoff/hesfir.toml` in the CI run of this version (.ci/run in a fresh clone
+with an empty HOME, whose time is in CI time under doc/). Mismatch rows are the 3-sigma over 20
+seeded samples at tt, and the pattern row the largest of the 20. The noise rows are estimates from
+.noise, as the specification asks. Rows without figures are not built yet. Everything not met is
+listed, with its figure and reason, in `signoff/pending`. The transient settings were shown to
+converge (`make convergence`) on the schematic core before the core was drawn and the sense
+switches widened, and that record has not been repeated on the extracted core.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
-| tap0_gain | 0.2016 to 0.2184 | 0.2114 | 0.2109 | 0.2119 | gain | met |
-| tap1_gain | 0.2688 to 0.2912 | 0.2817 | 0.2809 | 0.2813 | gain | met |
-| tap2_gain | 0.2688 to 0.2912 | 0.2814 | 0.2803 | 0.2803 | gain | met |
-| tap3_gain | 0.2016 to 0.2184 | 0.2107 | 0.2099 | 0.2095 | gain | met |
-| tap0_mismatch | at most 6% | 3.93 |  |  | mm | met |
-| tap1_mismatch | at most 6% | 3.13 |  |  | mm | met |
-| tap2_mismatch | at most 6% | 2.72 |  |  | mm | met |
-| tap3_mismatch | at most 6% | 3.58 |  |  | mm | met |
-| step_y0 | 13.0 to 15.0 ns | 14.01 | 13.92 | 13.87 | step | met |
-| step_y1 | 14.4 to 16.4 ns | 15.42 | 15.34 | 15.27 | step | met |
-| step_y2 | 14.4 to 16.4 ns | 15.42 | 15.34 | 15.25 | step | met |
-| step_y3 | 13.0 to 15.0 ns | 14.01 | 13.92 | 13.84 | step | met |
-| noise | at most 80 ps | 59.43 | 72.52 | 51.24 | noise | met |
-| noise_stretch | at most 40 ps | 59.43 | 72.52 | 51.24 | noise | missed (stretch) |
-| supply_current | at most 260 uA | 228.6 |  |  | supply | met |
-| tout_width | at most 0.2 ns | 0.05918 | 0.2345 | 0.01349 | tout | missed at ss |
-| notch_transistors | at least 25 dB | 53.08 |  |  | notchtr | met |
-| dc_gain | 0.9408 to 1.0192 | 0.9834 | 0.98 | 0.9791 | dcgain | met |
-| loop_phase_margin | at least 45 deg | 80.56 | 69.5 | 84.34 | loop | met |
-| loop_startup | at most 20 us | 1.93 | 1.563 | 2.45 | startup | met |
+| tap0_gain | 0.2016 to 0.2184 | 0.2146 | 0.2146 | 0.2132 | gain | met |
+| tap1_gain | 0.2688 to 0.2912 | 0.2856 | 0.2860 | 0.2831 | gain | met |
+| tap2_gain | 0.2688 to 0.2912 | 0.2833 | 0.2841 | 0.2796 | gain | met |
+| tap3_gain | 0.2016 to 0.2184 | 0.2119 | 0.2102 | 0.2102 | gain | met |
+| tap0_mismatch | at most 6% | 3.37 |  |  | mm | met |
+| tap1_mismatch | at most 6% | 3.56 |  |  | mm | met |
+| tap2_mismatch | at most 6% | 3.64 |  |  | mm | met |
+| tap3_mismatch | at most 6% | 3.41 |  |  | mm | met |
+| step_y0 | 13.0 to 15.0 ns | 14.00 | 14.04 | 13.78 | step | met |
+| step_y1 | 14.4 to 16.4 ns | 15.45 | 15.56 | 15.15 | step | met |
+| step_y2 | 14.4 to 16.4 ns | 15.50 | 15.51 | 15.19 | step | met |
+| step_y3 | 13.0 to 15.0 ns | 13.96 | 14.02 | 13.74 | step | met |
+| noise | at most 80 ps | 54.56 | 67.19 | 47.25 | noise | met |
+| noise_stretch | at most 40 ps | 54.56 | 67.19 | 47.25 | noise | missed (stretch) |
+| supply_current | at most 260 uA | 248.9 |  |  | supply | met |
+| tout_width | at most 0.2 ns | 0.0167 | 0.1762 | 0.0543 | tout | met |
+| notch_transistors | at least 25 dB | 46.55 |  |  | notchtr | met |
+| dc_gain | 0.9408 to 1.0192 | 0.9874 | 0.9919 | 0.9777 | dcgain | met |
+| loop_phase_margin | at least 45 deg | 80.56 | 69.51 | 84.34 | loop | met |
+| loop_startup | at most 20 us | 1.93 | 1.568 | 2.45 | startup | met |
 | model_notch | at least 30 dB |  |  |  | model | not built |
 | model_agreement | at most 0.3 ns |  |  |  | model | not built |
 | sndr | at least 40 dB |  |  |  | model | not built (stretch) |
@@ -101,8 +103,8 @@ figure and reason, in `signoff/pending`.
 | flow_violations | at most 0 |  |  |  | flow | not built |
 | flow_setup | at least 0 ns |  |  |  | flow | not built |
 | flow_hold | at least 0 ns |  |  |  | flow | not built |
-| pattern_mismatch | at most 80 ps | 175.0 (16 of 20 over) |  |  | mm | missed |
-| step_return | at most 20 ps | 2.75 | 6.29 | 2.89 | step | met |
+| pattern_mismatch | at most 80 ps | 29.49 |  |  | mm | met |
+| step_return | at most 20 ps | 13.68 | 6.78 | 14.67 | step | met |
 
 step_return and pattern_mismatch are the project's own rows. Rows at typical alone (mismatch, supply,
 notch, logic) have one figure.
