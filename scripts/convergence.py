@@ -79,8 +79,11 @@ def simulate(bench, corner):
     return figures(run.stdout, bench, corner), sum(float(value) for value in times[0])
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
     for row in [header] + rows:
         lines.append("   * - " + str(row[0]))
         lines += [f"     - {cell}" for cell in row[1:]]

@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from convergence import table  # noqa: E402
 CONFIG = "signoff/crossings/hesfir_crossings.toml"
 OUT = Path("build/signoff/crossings")
 BENCHES = ("trcap", "addblk", "toutblk", "loop", "startup", "noise")
@@ -204,17 +206,6 @@ def collect(bench, corner):
     except OSError as error:
         raise Unread(str(error)) from None
     return read_figures(text, NEEDED[bench]), cpu
-
-
-def table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + rows:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def number(value):
