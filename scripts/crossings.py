@@ -228,7 +228,7 @@ def report(corners, verdicts, errors, cpu, reused=False, again=()):
              "a run of the block bench named in the Run column on the extracted core (hesfir_tr) and the",
              "other cells' schematics, made by",
              "``signoff sim signoff/crossings/hesfir_crossings.toml BENCH --corner CROSSING`` in that",
-             "``make crossings``. The whole-filter benches are not run here, because they cost about 50 CPU",
+             "``make crossings``. The whole-filter benches are not run here, because they cost about 35 CPU",
              "seconds a period.",
              ""]
     if reused:
