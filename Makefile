@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover clean
 
 all: ctrl benches layout
 
@@ -43,6 +43,12 @@ layout:
 # doc/layout.png from the GDS
 layout-plot:
 	$(PYTHON_EXE) layout/hesfir_tr.py --png
+
+# the sense switch gates over six slot hand-overs, whole filter at ss and ff
+handover: all
+	signoff sim signoff/handover/hesfir_handover.toml handover_ss --corner ss & ss=$$!; \
+	signoff sim signoff/handover/hesfir_handover.toml handover_ff --corner ff & ff=$$!; \
+	wait $$ss && wait $$ff
 
 # the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
 crossings:

@@ -94,14 +94,19 @@ def tout(widths, bench=sequences.TOUT):
 
 
 def mm(widths, bench=sequences.MM):
+    """Tap gains from the rise of a held input, each output less the zero-input output of its slot,
+    and the rms over the four slots at zero and at the held width."""
+    def zero(period):
+        slot = period % 4
+        return need(widths, "y", next(p for p in bench.zero_pattern_periods if p % 4 == slot))
+
     figures = {}
+    rise = [need(widths, "y", bench.step_period + k) - zero(bench.step_period + k) for k in range(4)]
     for k in range(4):
-        b = (need(widths, "y", bench.impulse_period + k) - need(widths, "y", bench.impulse_period + 4 + k)) / bench.impulse_width
+        b = (rise[k] - (rise[k - 1] if k else 0.0)) / bench.step_width
         figures[f"b{k}"] = b
         figures[f"b{k}_err_pct"] = 100 * (b - NOMINAL[k]) / NOMINAL[k]
     for name, periods in (("pattern0_ps", bench.zero_pattern_periods), ("pattern40_ps", bench.high_pattern_periods)):
-        if not periods:
-            continue
         ys = np.array([need(widths, "y", p) for p in periods])
         figures[name] = 1000 * float(np.sqrt(np.mean((ys - ys.mean()) ** 2)))
     return figures

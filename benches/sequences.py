@@ -115,16 +115,18 @@ def supply_bench():
 
 @dataclass
 class MismatchBench(Bench):
-    impulse_period: int = 6
-    impulse_width: float = 40.0
+    step_period: int = 8
+    step_width: float = 40.0
     zero_pattern_periods: list = field(default_factory=list)
     high_pattern_periods: list = field(default_factory=list)
 
 
 def mm_bench():
-    inputs = [0.0] * 4 + [40.0] + [0.0] * 7
-    return MismatchBench("mm", inputs, list(range(4, 12)), "one 40 ns impulse, then zero",
-                         impulse_period=4, impulse_width=40.0, zero_pattern_periods=[8, 9, 10, 11])
+    # Zero, then 40 ns held. The rise gives each tap's gain, and four slots at each level give the patterns.
+    inputs = [0.0] * 8 + [40.0] * 7
+    return MismatchBench("mm", inputs, list(range(4, 15)), "zero, then 40 ns held",
+                         step_period=8, step_width=40.0, zero_pattern_periods=[4, 5, 6, 7],
+                         high_pattern_periods=[11, 12, 13, 14])
 
 
 @dataclass
@@ -139,6 +141,29 @@ def impulse_bench():
     return ImpulseBench("impulse", inputs, list(range(4, 9)), "one 30 ns impulse")
 
 
+@dataclass
+class HandoverBench(Bench):
+    # sense switch gates of each pooled tap: (plate, NMOS gate net, PMOS gate net or None)
+    # The first plate of a tap sits in the extracted core, whose inner inverter output has no name.
+    pools: dict = field(default_factory=dict)
+    first_start_period: int = 1      # hand-overs counted from here; before it every plate sits on the sense line
+
+
+def handover_bench():
+    core = "xdut.xcore"
+    pools = {
+        "tap1": [("xtr1", "xdut.sns2_1", None), ("xplate1_1", "xdut.sns2_0", f"{core}.xplate1_1.xdev.snsn")],
+        "tap2": [("xtr2", "xdut.sns4_2", None), ("xplate2_1", "xdut.sns4_3", f"{core}.xplate2_1.xdev.snsn"),
+                 ("xplate2_2", "xdut.sns4_0", f"{core}.xplate2_2.xdev.snsn"),
+                 ("xplate2_3", "xdut.sns4_1", f"{core}.xplate2_3.xdev.snsn")],
+        "tap3": [("xtr3", "xdut.sns4_3", None), ("xplate3_1", "xdut.sns4_0", f"{core}.xplate3_1.xdev.snsn"),
+                 ("xplate3_2", "xdut.sns4_1", f"{core}.xplate3_2.xdev.snsn"),
+                 ("xplate3_3", "xdut.sns4_2", f"{core}.xplate3_3.xdev.snsn")],
+    }
+    return HandoverBench("handover", [0.0, 40.0, 10.0, 30.0, 20.0, 40.0, 0.0], [],
+                         "sense switch gates saved over six slot hand-overs", pools=pools)
+
+
 GAIN = gain_bench()
 STEP = step_bench()
 DCGAIN = dcgain_bench()
@@ -147,4 +172,5 @@ TOUT = tout_bench()
 SUPPLY = supply_bench()
 MM = mm_bench()
 IMPULSE = impulse_bench()
-ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM, IMPULSE]
+HANDOVER = handover_bench()
+ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM, IMPULSE, HANDOVER]

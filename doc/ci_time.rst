@@ -128,18 +128,22 @@ first periods after power-up. Every whole-filter run also simulates the reset pe
      - tt
      - 9
    * - mm
-     - 13
+     - 16, and the noise decks
      - 20 samples at tt
-     - 260
+     - 320
    * - total
      -
      -
-     - 449
+     - 509
 
-At 46 s a period that is about 20,700 CPU-seconds for the whole-filter benches, before the block
-benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``, ``noise``, ``ctrl``) and the
-planted fault. This misses the 12,000-second budget. The mismatch bench alone needs about 12,000 s,
-because its 20 samples each run the whole filter for thirteen periods.
+The step bench on the extracted core takes 35 s of CPU a period at the CI's settings (``make
+convergence``, four runs sharing the machine). At that rate the whole-filter benches cost about
+17,800 CPU-seconds, and the noise decks that each mismatch sample also runs (113 s at tt) another
+2,300, before the block benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``,
+``noise``, ``ctrl``) and the planted fault. This misses the 12,000-second budget. The mismatch
+bench alone needs about 13,500 s, because each of its 20 samples runs the whole filter for sixteen
+periods, which hold zero and then 40 ns long enough to show the pattern over the four slots at
+both levels.
 
 Measured
 --------

@@ -182,11 +182,14 @@ here where the first cut did not already cover it.
      - One capture branch, one readout branch and one comparator per tap, shared by its plates
        (hesfir_plate). No node carries a plate's voltage into the next capture, and a plate's
        switches turn off at least 50 ns before the next plate's turn on.
-     - ``mm`` (pattern over the slots), ``step`` (``return_ps``, the output four periods after
+     - ``mm`` (row ``pattern_mismatch``: the pattern over the slots at 0 and at 40 ns input,
+       root-sum-square with the sample's noise estimate), ``step`` (``return_ps``, the output four periods after
        the 30 ns sample against the pedestal's, row ``step_return``), ``ctrlsim`` (hand-over
        gaps). The first ``mm`` run of the pooled plates still gave 111 ps rms, from the sense
        switches (see :doc:`failures`, "Pattern over the pool slots in mismatch samples"), which
-       are now four times wider.
+       are now four times wider. At 40 ns input the plates of a tap still differ in gain by up to
+       0.5 %, and the row misses in some samples (pending, see :doc:`failures`, "Pattern over the
+       slots at 40 ns input").
    * - 4
      - Output noise was 93.3 ps at ss, almost all from the adder's comparator.
      - fixed
@@ -210,7 +213,10 @@ here where the first cut did not already cover it.
      - d_T of 2.47 ns at ss and O of 36.7 ns at ss.
      - open
      - d_T was 3.19 ns at ss on the pooled plates and 2.03 ns with the wider sense switches
-       (schematic). d_A is 5.75 ns at ss. Both are on the pending list.
+       (schematic), and is 2.66 ns at tt and 6.09 ns at the cold, slow, low-supply crossing on the
+       extracted core. d_A is 5.75 ns at ss (schematic). O stays inside the window at every CI
+       corner, and falls to 7.8 ns at 11 uA, 1.62 V and low passives (``make crossings``). All
+       are on the pending list.
      - ``trcap``, ``addblk``; ``make crossings`` (:doc:`crossings`).
    * - 8
      - A random sequence differed from the ideal filter by 0.13 to 0.44 ns rms, with a constant
@@ -253,9 +259,10 @@ covers it.
    * - 11
      - Accuracy and cost budgets fight if the step sensitivity is truncation error.
      - partly met
-     - The cause was a trip between breakpoints that the step control did not see. The CI's
-       settings hold every judged figure within 2 ps of settings four times tighter. The CI still
-       misses its CPU budget.
+     - The cause was a trip between breakpoints that the step control did not see. On the
+       extracted core the CI's settings hold every judged figure within 6 ps and every absolute
+       width within 11 ps of settings four times tighter, at 35 s of CPU a period (``make
+       convergence``). The CI still misses its CPU budget.
      - ``make convergence`` (:doc:`convergence`), :doc:`ci_time`; pending row ``budget_ci_time``
    * - 12
      - The extracted first plate would differ from schematic pool plates.
@@ -265,11 +272,14 @@ covers it.
      - ``trgain`` (extracted core with three pool plates); ``mm`` pattern over the slots
    * - 13
      - Two plates could meet on the sense line at a slot hand-over.
-     - partly covered
-     - A plate's switches turn off on one CLK edge and the next plate's turn on at a later edge,
-       at least 50 ns apart at the controller's outputs.
-     - ``ctrlsim`` times every hand-over. The whole-filter run at ss and ff with the switch gates
-       saved is not made (pending row ``handover_gap``).
+     - fixed
+     - A plate's switches turn off on one CLK edge and the next plate's turn on at a later edge.
+       In the whole filter (extracted core, controller in Icarus through the kit buffers) the
+       shortest gap between one plate's sense switch turning off and the next one's turning on
+       is 49.59 ns at ss and 49.76 ns at ff, over six hand-overs of each pooled tap. A switch
+       counts as on from 10 % of VDD on its NMOS gate or below 90 % on its PMOS gate.
+     - ``make handover`` (``handover`` bench through ``signoff sim`` at ss and ff); ``ctrlsim``
+       times every hand-over at the controller's outputs.
    * - 14
      - The adder stage's noise budget left nothing for its branches.
      - fixed

@@ -330,3 +330,34 @@ Cascode bias step between capture and readout
    (``signoff sim``, schematic), and 1.4 to 3.8 mV at the crossings, against the 0.5 mV budget. VBN
    moves by under 0.1 mV. The tap gain errors stay within 1.9 % at every crossing. The cause is not
    traced yet.
+
+Capture charge error on the extracted core
+   ``trcap`` gave a capture charge error of 7.31 fC at tt and 5.1 to 9.3 fC at the crossings on the
+   extracted core (``make crossings``), against 0.3 to 1.1 fC on the schematic and the 3 fC budget.
+   Its parts are 1.2, 6.1 and 7.3 fC for the 0.5, 1 and 2 ns pulses at tt, which do not grow with the
+   pulse as a lost charge would. The bench captures 0, 0.5, 1 and 2 ns in periods 0 to 3 on four
+   different plates, the first of them in the extracted core, while the cascode bias still settles
+   (see "Outputs counted too early"), so the figure mixes plate-to-plate offsets and the settling
+   with the charge it is meant to show. The whole filter does not show a fixed capture charge of
+   that size, which would lengthen step_y0 by about 0.8 ns, because it reads 14.00 ns at tt (CI run,
+   extracted core). The bench is not yet changed to capture the short pulses on one plate after
+   the bias has settled, and the budget stays on the pending list.
+
+Mismatch bench without the pattern at 40 ns
+   The pattern row first took only the zero-input widths over the four slots (29.5 ps at worst over
+   the 20 samples, CI run, extracted core), so a plate whose gain differed from its neighbours'
+   would pass it. ``mm`` now holds zero and then 40 ns, takes the tap gains from the rise and both
+   patterns from four slots at each level, and runs the noise decks on the same sample, so the row
+   holds the larger pattern root-sum-square with that sample's noise estimate.
+
+Pattern over the slots at 40 ns input
+   With the pattern row taken at 40 ns input as well, two mismatch samples gave 48.9 and 61.5 ps at
+   40 ns against 11.7 and 15.4 ps at zero, and with the noise estimates of 53.9 and 58.9 ps the row
+   read 76.6 and 81.8 ps against 80 ps (``mm``, tt, extracted core). A scratch copy of ``mm``
+   without mismatch, with every tap line's width printed, showed the spread without mismatch.
+   At 40 ns input the extracted first plate of tap 1 reads 80 ps longer than its pool plate, while
+   the two agree within 20 ps at zero input, so the plates' gains differ by 0.5 %. In taps 2 and 3
+   the first plate reads 20 to 70 ps longer than the pool plates, and one pool plate of tap 2 reads
+   50 ps shorter than the other two. A charge that enters the plate at a fixed time during readout
+   would do this, because the zero-input ramp is still running 25 ns into phase 2 and the 40 ns
+   ramp has ended. The cause is not traced yet, and the row stays on the pending list.

@@ -115,13 +115,19 @@ def deck(bench, setting="ci"):
         first, last = bench.average_periods[0], bench.average_periods[-1] + 1
         measures += [f".meas tran iavg AVG i(vdd) FROM={start_ns(first):.1f}n TO={start_ns(last):.1f}n",
                      ".meas tran idd_ua param='-iavg*1e6'"]
-    if isinstance(bench, sequences.MismatchBench):
-        lines.insert(1, ".param mc_mm_switch=1")
+
+    control = []
+    if isinstance(bench, sequences.HandoverBench):
+        gates = [net for plates in bench.pools.values() for _, nmos, pmos in plates for net in (nmos, pmos) if net]
+        gates = list(dict.fromkeys(gates))
+        saves = [f"v({net})" for net in gates]
+        control = [".control", "run", "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata gates.txt {' '.join(saves)}", ".endc", ""]
 
     options = SETTINGS[setting]
     lines += [f".option {options['options']}", f".save {' '.join(saves)}",
               f".tran 0.1n {stop:.0f}n 0 {options['cap_ns']}n", ""]
-    lines += measures + [".end"]
+    lines += measures + control + [".end"]
     return "\n".join(lines) + "\n"
 
 

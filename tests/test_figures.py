@@ -124,15 +124,38 @@ def test_tout_picks_the_worst_in_either_order():
         assert figures.tout(figures.read_widths("\n".join(lines)))["err_ns"] == pytest.approx(0.3, abs=1e-9)
 
 
-def test_mismatch_errors_and_pattern():
-    taps = (0.21 * 1.05, 0.28, 0.28 * 0.97, 0.21)
-    pattern = (0.1, -0.1, 0.1, -0.1)
-    result = figures.mm(figures.read_widths(filtered(sequences.MM, taps, pattern=pattern)))
-    assert result["b0_err_pct"] == pytest.approx(5.0, abs=1e-4)
-    assert result["b2_err_pct"] == pytest.approx(-3.0, abs=1e-4)
-    assert result["b1_err_pct"] == pytest.approx(0.0, abs=1e-4)
+def mismatch_log(taps, zero_pattern, high_pattern, bench=sequences.MM):
+    """OUT widths of a FIR with a per-slot offset, and a second per-slot term once every tap holds
+    the high width, as a plate-to-plate gain spread would give."""
+    lines = []
+    for n in bench.outputs:
+        held = [bench.inputs[n - k] if n - k >= 0 else 0.0 for k in range(4)]
+        y = OFFSET_NS + zero_pattern[n % 4] + sum(b * x for b, x in zip(taps, held))
+        if min(held) == bench.step_width:
+            y += high_pattern[n % 4]
+        lines.append(f"y{n} = {y * 1e-9:.9e}")
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("taps", [(0.21 * 1.05, 0.28, 0.28 * 0.97, 0.21), (0.21, 0.28 * 0.97, 0.28, 0.21 * 1.05)])
+def test_mismatch_errors_and_patterns(taps):
+    zero_pattern = (0.1, -0.1, 0.1, -0.1)
+    # zero in slot 3, so that the last output of the rise (period 11) is not moved
+    high_pattern = (0.0, 0.3, 0.0, 0.0)
+    result = figures.mm(figures.read_widths(mismatch_log(taps, zero_pattern, high_pattern)))
+    for k, b in enumerate(taps):
+        assert result[f"b{k}_err_pct"] == pytest.approx(100 * (b / TAPS[k] - 1), abs=1e-4)
     assert result["pattern0_ps"] == pytest.approx(100.0, abs=1e-3)
-    assert "pattern40_ps" not in result
+    # the high level carries both terms, slots 0 to 3
+    assert result["pattern40_ps"] == pytest.approx(1000 * np.std([0.1, 0.2, 0.1, -0.1]), abs=1e-3)
+
+
+def test_mismatch_pattern_without_high_term():
+    result = figures.mm(figures.read_widths(mismatch_log(TAPS, (0, 0, 0, 0), (0, 0, 0, 0))))
+    assert result["pattern0_ps"] == pytest.approx(0, abs=1e-3)
+    assert result["pattern40_ps"] == pytest.approx(0, abs=1e-3)
+    for k in range(4):
+        assert result[f"b{k}_err_pct"] == pytest.approx(0, abs=1e-4)
 
 
 def test_a_failed_measure_is_refused():

@@ -70,8 +70,8 @@ with an empty HOME, whose time is in CI time under doc/). Mismatch rows are the 
 seeded samples at tt, and the pattern row the largest of the 20. The noise rows are estimates from
 .noise, as the specification asks. Rows without figures are not built yet. Everything not met is
 listed, with its figure and reason, in `signoff/pending`. The transient settings were shown to
-converge (`make convergence`) on the schematic core before the core was drawn and the sense
-switches widened, and that record has not been repeated on the extracted core.
+converge on the extracted core (`make convergence`, doc/convergence.rst): every judged figure of the
+step bench at tt and ss moves by at most 6 ps at settings four times tighter.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
@@ -106,8 +106,10 @@ switches widened, and that record has not been repeated on the extracted core.
 | pattern_mismatch | at most 80 ps | 29.49 |  |  | mm | met |
 | step_return | at most 20 ps | 13.68 | 6.78 | 14.67 | step | met |
 
-step_return and pattern_mismatch are the project's own rows. Rows at typical alone (mismatch, supply,
-notch, logic) have one figure.
+step_return and pattern_mismatch are the project's own rows. pattern_mismatch takes, in each mismatch
+sample, the rms of the output widths over the four pool slots at 0 and at 40 ns input, the larger
+of the two root-sum-square with that sample's noise estimate. Rows at typical alone (mismatch,
+supply, notch, logic) have one figure.
 
 ## Drawn core
 
@@ -150,7 +152,7 @@ benches run the controller's transistors (top level `hesfir`).
 ## Use
 
 Set up, then run the main job (the whole filter on transistors at typical, fed with one 30 ns
-impulse; it prints the output widths yN and the tap gains bK, in about 7 minutes of CPU):
+impulse; it prints the output widths yN and the tap gains bK, in about 4.5 minutes of CPU on one core):
 
     make setup
     make demo
@@ -164,6 +166,9 @@ CI (`.ci/run`) builds everything from source, runs `signoff run` on each configu
 
 Outside CI, `make convergence` runs the step bench at tt and ss at the CI's transient settings and at
 settings four times tighter, and writes the comparison into doc/convergence.rst.
+`make handover` runs the whole filter at ss and ff with the sense switch gates saved, and prints the
+shortest gap between one plate's switch turning off and the next one's turning on in each pooled
+tap (49.59 ns at ss and 49.76 ns at ff in this version, extracted core).
 `make crossings` runs the block benches at the crossings of process, temperature, supply, passives and
 IREF, and writes their figures against the budgets into doc/crossings.rst.
 
@@ -176,6 +181,6 @@ IREF, and writes their figures against the budgets into doc/crossings.rst.
 | layout/ | the drawn core's klayout.db script |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
 | scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, and the convergence comparison |
-| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/), `make convergence` (convergence/) and `make crossings` (crossings/) |
+| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/), `make convergence` (convergence/), `make handover` (handover/) and `make crossings` (crossings/) |
 | tests/ | unit tests of the measurements and scripts, the controller's Icarus testbench |
-| doc/ | design review, design failures, CI time, transient convergence |
+| doc/ | design review, design failures, CI time, transient convergence, crossings, the layout plot |
