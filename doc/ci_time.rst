@@ -139,8 +139,8 @@ first periods after power-up. Every whole-filter run also simulates the reset pe
 The step bench on the extracted core takes 35 s of CPU a period at the CI's settings (``make
 convergence``, four runs sharing the machine). At that rate the whole-filter benches cost about
 17,800 CPU-seconds, and the noise decks that each mismatch sample also runs (113 s at tt) another
-2,300, before the block benches (``trcap``, ``addblk``, ``toutblk``, ``loop``, ``startup``,
-``noise``, ``ctrl``) and the planted fault. This misses the 12,000-second budget. The mismatch
+2,300, before the block benches (``loop``, ``startup`` and ``noise``; signoff runs ``trcap``,
+``addblk``, ``toutblk`` and ``ctrl`` only where a row uses them, and none does) and the planted fault. This misses the 12,000-second budget. The mismatch
 bench alone needs about 13,500 s, because each of its 20 samples runs the whole filter for sixteen
 periods, which hold zero and then 40 ns long enough to show the pattern over the four slots at
 both levels.
@@ -148,11 +148,12 @@ both levels.
 Measured
 --------
 
-The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, on the
-version with the drawn core) took 4,533 s of wall time and 33,655 CPU-seconds of user time, with
-the spec check of signoff/hesfir.toml at 4,424 s, its planted fault at 33 s and the whole run of
-signoff/hesfir_tr.toml at under 2 minutes. Two low-priority runs of ``make crossings`` shared the
-machine for all of it. The whole-filter benches now simulate the extracted core, whose wiring
-capacitance costs more time points than the schematic's estimated loads, and the previous run on
-the schematic core had taken 23,535 CPU-seconds. That is nearly three times the 12,000-second
-budget, so the run would not land on a 2-core machine, and the budget stays on the pending list.
+The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
+else running, on the version with the mismatch bench that holds zero and then 40 ns) took 2,708 s
+of wall time and 20,021 CPU-seconds of user time (115 s of system time), with the spec check of
+signoff/hesfir.toml at 2,652 s, its planted fault at 18 s and the whole run of
+signoff/hesfir_tr.toml at under a minute. That agrees with the estimate above, and it is 1.7 times
+the 12,000-second budget. On a 2-core machine the same work would take about 170 minutes, so it
+would not land there, and the budget stays on the pending list. The run before it took 33,655
+CPU-seconds on the same benches with a shorter mismatch sequence, because two low-priority runs of
+``make crossings`` shared the machine and slowed every simulation.

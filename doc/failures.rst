@@ -360,4 +360,5 @@ Pattern over the slots at 40 ns input
    the first plate reads 20 to 70 ps longer than the pool plates, and one pool plate of tap 2 reads
    50 ps shorter than the other two. A charge that enters the plate at a fixed time during readout
    would do this, because the zero-input ramp is still running 25 ns into phase 2 and the 40 ns
-   ramp has ended. The cause is not traced yet, and the row stays on the pending list.
+   ramp has ended. The cause is not traced yet. In the CI run the row read 63.9 to 93.5 ps over the
+   20 samples, 7 of them above 80 ps, and it stays on the pending list.

@@ -79,10 +79,10 @@ step bench at tt and ss moves by at most 6 ps at settings four times tighter.
 | tap1_gain | 0.2688 to 0.2912 | 0.2856 | 0.2860 | 0.2831 | gain | met |
 | tap2_gain | 0.2688 to 0.2912 | 0.2833 | 0.2841 | 0.2796 | gain | met |
 | tap3_gain | 0.2016 to 0.2184 | 0.2119 | 0.2102 | 0.2102 | gain | met |
-| tap0_mismatch | at most 6% | 3.37 |  |  | mm | met |
-| tap1_mismatch | at most 6% | 3.56 |  |  | mm | met |
-| tap2_mismatch | at most 6% | 3.64 |  |  | mm | met |
-| tap3_mismatch | at most 6% | 3.41 |  |  | mm | met |
+| tap0_mismatch | at most 6% | 2.63 |  |  | mm | met |
+| tap1_mismatch | at most 6% | 3.70 |  |  | mm | met |
+| tap2_mismatch | at most 6% | 4.18 |  |  | mm | met |
+| tap3_mismatch | at most 6% | 3.43 |  |  | mm | met |
 | step_y0 | 13.0 to 15.0 ns | 14.00 | 14.04 | 13.78 | step | met |
 | step_y1 | 14.4 to 16.4 ns | 15.45 | 15.56 | 15.15 | step | met |
 | step_y2 | 14.4 to 16.4 ns | 15.50 | 15.51 | 15.19 | step | met |
@@ -103,13 +103,14 @@ step bench at tt and ss moves by at most 6 ps at settings four times tighter.
 | flow_violations | at most 0 |  |  |  | flow | not built |
 | flow_setup | at least 0 ns |  |  |  | flow | not built |
 | flow_hold | at least 0 ns |  |  |  | flow | not built |
-| pattern_mismatch | at most 80 ps | 29.49 |  |  | mm | met |
+| pattern_mismatch | at most 80 ps | 93.54 |  |  | mm | missed (pending) |
 | step_return | at most 20 ps | 13.68 | 6.78 | 14.67 | step | met |
 
 step_return and pattern_mismatch are the project's own rows. pattern_mismatch takes, in each mismatch
 sample, the rms of the output widths over the four pool slots at 0 and at 40 ns input, the larger
-of the two root-sum-square with that sample's noise estimate. Rows at typical alone (mismatch,
-supply, notch, logic) have one figure.
+of the two root-sum-square with that sample's noise estimate. In the CI run the pattern was 10 to
+30 ps at zero input and 37 to 74 ps at 40 ns, and 7 of the 20 samples exceed 80 ps with their
+noise estimates of 50 to 67 ps. Rows at typical alone (mismatch, supply, notch, logic) have one figure.
 
 ## Drawn core
 
