@@ -360,5 +360,19 @@ Pattern over the slots at 40 ns input
    the first plate reads 20 to 70 ps longer than the pool plates, and one pool plate of tap 2 reads
    50 ps shorter than the other two. A charge that enters the plate at a fixed time during readout
    would do this, because the zero-input ramp is still running 25 ns into phase 2 and the 40 ns
-   ramp has ended. The cause is not traced yet. In the CI run the row read 63.9 to 93.5 ps over the
-   20 samples, 7 of them above 80 ps, and it stays on the pending list.
+   ramp has ended. In the CI run the row read 63.9 to 93.5 ps over the 20 samples, 7 of them above
+   80 ps, and it stays on the pending list.
+
+   A scratch copy of ``trgain`` with every plate of the pool reading zero twice and then 40 ns
+   twice, once the bias had settled, gave the same spread at the block level (tt): the readout
+   widths from zero to 40 ns differed by 16.189, 16.188 and 16.227 ns on the three pool plates and
+   16.135 ns on the extracted first plate, and by 15.970 to 15.990 ns on all four with the core's
+   schematic. The extraction puts 2.25 fF between the first plate's node and the sense line, whose
+   tracks are neighbours in the channel. The sense line is precharged while the plate holds its
+   sample and then joins it, so the charge on that capacitance drops out of the sample, a fraction
+   C/1 pF of it. The same capacitance couples the first plate's capture swing into the pool plate
+   that is being read in that period. The plate node was then kept a track away from the sense line
+   (attempt 1). That cut the capacitance to 0.96 fF and the pool plate's excess from 38 to 19 ps,
+   but left the first plate's deficit at 55 ps, so the first plate loses charge by another path, and
+   the change was not kept. The next candidates are the plate node's 0.53 fF to DR and 0.33 fF to
+   DC, and the steering gates' coupling.
