@@ -136,9 +136,9 @@ first periods after power-up. Every whole-filter run also simulates the reset pe
      -
      - 509
 
-The step bench on the extracted core takes 27 to 35 s of CPU a period at the CI's settings (``make
-convergence``, four runs sharing the machine, in the two latest records). At 35 s the whole-filter
-benches cost about 17,800 CPU-seconds, and the noise decks that each mismatch sample also runs (113 s at tt) another
+The step bench on the extracted core takes 35 s of CPU a period at the CI's settings (``make
+convergence``, four runs sharing the machine). At that rate the whole-filter benches cost about
+17,800 CPU-seconds, and the noise decks that each mismatch sample also runs (113 s at tt) another
 2,300, before the block benches (``loop``, ``startup`` and ``noise``; signoff runs ``trcap``,
 ``addblk``, ``toutblk`` and ``ctrl`` only where a row uses them, and none does) and the planted fault. This misses the 12,000-second budget. The mismatch
 bench alone needs about 13,500 s, because each of its 20 samples runs the whole filter for sixteen

@@ -213,9 +213,9 @@ here where the first cut did not already cover it.
      - d_T of 2.47 ns at ss and O of 36.7 ns at ss.
      - open
      - d_T was 3.19 ns at ss on the pooled plates and 2.03 ns with the wider sense switches
-       (schematic), and is 2.96 ns at tt and 6.22 ns at the cold, slow, low-supply crossing on the
+       (schematic), and is 2.66 ns at tt and 6.09 ns at the cold, slow, low-supply crossing on the
        extracted core. d_A is 5.75 ns at ss (schematic). O stays inside the window at every CI
-       corner, and falls to 7.4 ns at 11 uA, 1.62 V and low passives (``make crossings``). All
+       corner, and falls to 7.8 ns at 11 uA, 1.62 V and low passives (``make crossings``). All
        are on the pending list.
      - ``trcap``, ``addblk``; ``make crossings`` (:doc:`crossings`).
    * - 8
@@ -260,8 +260,8 @@ covers it.
      - Accuracy and cost budgets fight if the step sensitivity is truncation error.
      - partly met
      - The cause was a trip between breakpoints that the step control did not see. On the
-       extracted core the CI's settings hold every judged figure within 4 ps and every absolute
-       width within 9 ps of settings four times tighter, at 27 to 29 s of CPU a period (``make
+       extracted core the CI's settings hold every judged figure within 6 ps and every absolute
+       width within 11 ps of settings four times tighter, at 35 s of CPU a period (``make
        convergence``). The CI still misses its CPU budget.
      - ``make convergence`` (:doc:`convergence`), :doc:`ci_time`; pending row ``budget_ci_time``
    * - 12

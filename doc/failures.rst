@@ -333,10 +333,9 @@ Cascode bias step between capture and readout
 
 Capture charge error on the extracted core
    ``trcap`` gave a capture charge error of 7.31 fC at tt and 5.1 to 9.3 fC at the crossings on the
-   extracted core (``make crossings``), against 0.3 to 1.1 fC on the schematic and the 3 fC budget,
-   and 9.12 fC at tt and 6.7 to 11.3 fC after the plate node was moved away from SENSE and DR.
-   Its parts were 1.2, 6.1 and 7.3 fC for the 0.5, 1 and 2 ns pulses at tt, which do not grow with
-   the pulse as a lost charge would. The bench captures 0, 0.5, 1 and 2 ns in periods 0 to 3 on four
+   extracted core (``make crossings``), against 0.3 to 1.1 fC on the schematic and the 3 fC budget.
+   Its parts are 1.2, 6.1 and 7.3 fC for the 0.5, 1 and 2 ns pulses at tt, which do not grow with the
+   pulse as a lost charge would. The bench captures 0, 0.5, 1 and 2 ns in periods 0 to 3 on four
    different plates, the first of them in the extracted core, while the cascode bias still settles
    (see "Outputs counted too early"), so the figure mixes plate-to-plate offsets and the settling
    with the charge it is meant to show. The whole filter does not show a fixed capture charge of
@@ -374,13 +373,6 @@ Pattern over the slots at 40 ns input
    C/1 pF of it. The same capacitance couples the first plate's capture swing into the pool plate
    that is being read in that period. The plate node was then kept a track away from the sense line
    (attempt 1). That cut the capacitance to 0.96 fF and the pool plate's excess from 38 to 19 ps,
-   but left the first plate's deficit at 55 ps, because DR, now the plate node's neighbour, took
-   1.73 fF. DR follows the plate during readout too, through the readout steering NMOS, and DC
-   follows it during capture, so what a plate loses is about (C to SENSE + C to DR - C to DC) over
-   1 pF of its sample. That sum was 2.45 fF before and 2.36 fF after attempt 1.
-
-   The plate node now keeps a track away from both SENSE and DR (attempt 2). Its capacitances are
-   1.03 fF to SENSE, 0.35 fF to DR and 1.58 fF to DC, and the same scratch bench gives 16.107,
-   16.102 and 16.130 ns on the pool plates and 16.104 ns on the first plate, so the first plate's
-   deficit is gone and the pool plate read while the first plate captures keeps 25 ps of excess
-   (tt, extracted core). The drawn pool plates will need the same rule.
+   but left the first plate's deficit at 55 ps, so the first plate loses charge by another path, and
+   the change was not kept. The next candidates are the plate node's 0.53 fF to DR and 0.33 fF to
+   DC, and the steering gates' coupling.

@@ -331,39 +331,20 @@ def spacing(first, second):
     return max(STUB_PITCH, pad(first) / 2 + pad(second) / 2 + 0.21, body(first) / 2 + body(second) / 2 + 0.25)
 
 
-def assign_tracks(spans, first=(), apart=()):
-    """Packs each net's span onto the lowest channel track where it fits, the nets in first before the rest.
-    A pair in apart never takes neighbouring tracks where their spans overlap."""
+def assign_tracks(spans, first=()):
+    """Packs each net's span onto the lowest channel track where it fits, the nets in first before the rest."""
     tracks = []
     assignment = {}
-    partners = {}
-    for one, other in apart:
-        partners.setdefault(one, set()).add(other)
-        partners.setdefault(other, set()).add(one)
-
-    def clear(taken, left, right):
-        return all(left >= end + 0.3 or right <= start - 0.3 for start, end, _ in taken)
-
-    def beside(index, net, left, right):
-        for neighbour in (index - 1, index + 1):
-            if 0 <= neighbour < len(tracks):
-                for start, end, other in tracks[neighbour]:
-                    if other in partners.get(net, ()) and not (left >= end or right <= start):
-                        return True
-        return False
-
     ordered = sorted(spans.items(), key=lambda item: (item[0] not in first, item[1][0]))
     for net, (left, right) in ordered:
-        index = 0
-        while index < len(tracks) and not (clear(tracks[index], left, right) and not beside(index, net, left, right)):
-            index += 1
-        if index == len(tracks):
-            tracks.append([])
-        if beside(index, net, left, right):
-            tracks.append([])
-            index = len(tracks) - 1
-        tracks[index].append((left, right, net))
-        assignment[net] = index
+        for index, taken in enumerate(tracks):
+            if all(left >= end + 0.3 or right <= start - 0.3 for start, end in taken):
+                taken.append((left, right))
+                assignment[net] = index
+                break
+        else:
+            assignment[net] = len(tracks)
+            tracks.append([(left, right)])
     return assignment, len(tracks)
 
 
@@ -417,11 +398,8 @@ def draw(layout):
             raise ValueError(f"port {port} has no device")
     spans = {net: (min(xs) - 0.25, max(xs) + 0.25) for net, xs in pins.items()}
     # The comparator's input and first-stage output and the plate node take the lowest tracks, so
-    # their stubs are short and cross few other nets; every fF on O1 delays the trip. The plate node
-    # keeps a track away from SENSE and DR. Both follow the plate during readout and not during
-    # capture, so a capacitance to either takes its share of the sample away.
-    assignment, count = assign_tracks(spans, first=("O1", "SENSE", plate_node, "O2", "KS"),
-                                      apart=((plate_node, "SENSE"), (plate_node, "DR")))
+    # their stubs are short and cross few other nets; every fF on O1 delays the trip.
+    assignment, count = assign_tracks(spans, first=("O1", "SENSE", plate_node, "O2", "KS"))
     track_y = {net: TRACK_Y0 + TRACK_PITCH * index for net, index in assignment.items()}
     for net, (left, right) in spans.items():
         y = track_y[net]

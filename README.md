@@ -70,8 +70,8 @@ with an empty HOME, whose time is in CI time under doc/). Mismatch rows are the 
 seeded samples at tt, and the pattern row the largest of the 20. The noise rows are estimates from
 .noise, as the specification asks. Rows without figures are not built yet. Everything not met is
 listed, with its figure and reason, in `signoff/pending`. The transient settings were shown to
-converge on the extracted core (`make convergence`, Transient convergence): every judged figure of the
-step bench at tt and ss moves by at most 4 ps at settings four times tighter.
+converge on the extracted core (`make convergence`, doc/convergence.rst): every judged figure of the
+step bench at tt and ss moves by at most 6 ps at settings four times tighter.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
@@ -117,9 +117,7 @@ noise estimates of 50 to 67 ps. Rows at typical alone (mismatch, supply, notch, 
 The tap cell hesfir_tr is drawn by `layout/hesfir_tr.py` with klayout.db (`make layout` writes
 build/layout/hesfir_tr.gds). Every device sits in one row, the gates' contacts in a line above it,
 and each net runs on its own met2 track in the channel above the row, reached by one met1 stub from
-each terminal. The plate node keeps a track away from SENSE and DR, because a capacitance to
-either takes its share of the held sample (Design failures, "Pattern over the slots at 40 ns
-input"). The 14 branch units are interleaved in the row (capture units at slots 2, 5, 10 and 13)
+each terminal. The 14 branch units are interleaved in the row (capture units at slots 2, 5, 10 and 13)
 between two shorted dummies, and the first plate's MIM sits above the channel over the plate's own
 devices, with the comparator next to them. Every port, including the pool buses DC, DR, SENSE, CP and
 RP, is labelled on its track. The same function draws the plate for a later hesfir_plate cell.
