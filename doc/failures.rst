@@ -373,6 +373,18 @@ Pattern over the slots at 40 ns input
    C/1 pF of it. The same capacitance couples the first plate's capture swing into the pool plate
    that is being read in that period. The plate node was then kept a track away from the sense line
    (attempt 1). That cut the capacitance to 0.96 fF and the pool plate's excess from 38 to 19 ps,
-   but left the first plate's deficit at 55 ps, so the first plate loses charge by another path, and
-   the change was not kept. The next candidates are the plate node's 0.53 fF to DR and 0.33 fF to
-   DC, and the steering gates' coupling.
+   but left the first plate's deficit at 55 ps, because DR, now the plate node's neighbour, took
+   1.73 fF. DR follows the plate during readout too, through the readout steering NMOS, and DC
+   follows it during capture, so what a plate loses is about (C to SENSE + C to DR - C to DC) over
+   1 pF of its sample. That sum was 2.45 fF before and 2.36 fF after attempt 1, which was not kept.
+
+   Attempt 2 kept the plate node a track away from both SENSE and DR. That gave 1.03 fF to SENSE,
+   0.35 fF to DR and 1.58 fF to DC, and the scratch bench read 16.107, 16.102 and 16.130 ns on the
+   pool plates and 16.104 ns on the first plate, so the first plate's deficit was gone. DRC and LVS
+   passed and ``make convergence`` held every judged figure within 4 ps. In the whole filter,
+   though, the first eight mismatch samples of ``mm`` gave the zero-input pattern at 28 to 50 ps
+   against 10 to 30 ps before, the pattern at 40 ns at 39 to 64 ps, and the row at 64 to 91 ps
+   against 66 to 94 ps over the same samples before (tt, extracted core), so the row was not
+   mended and the change was not kept. The zero-input pattern rose although the plate node's total
+   stayed at 34.7 fF, which is not traced yet. d_T also rose from 2.82 to 2.96 ns at tt
+   (``make crossings``), because SENSE moved two tracks up.
