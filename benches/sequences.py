@@ -144,7 +144,8 @@ def impulse_bench():
 @dataclass
 class HandoverBench(Bench):
     # sense switch gates of each pooled tap: (plate, NMOS gate net, PMOS gate net or None)
-    # The first plate of a tap sits in the extracted core, whose inner inverter output has no name.
+    # The first plate's PMOS gate is inside hesfir_tr, named xplate.snsn in the schematic and
+    # xplate_snsn in the extraction, so only its NMOS gate, a port, is saved.
     pools: dict = field(default_factory=dict)
     first_start_period: int = 1      # hand-overs counted from here; before it every plate sits on the sense line
 
