@@ -70,11 +70,8 @@ build/ctrl/hesfir_ctrl.spice: build/ctrl/hesfir_ctrl.json scripts/spice_netlist.
 	mv $@.tmp $@
 
 # the synthesised netlist in Icarus, for the long whole-filter benches
-# Icarus through d_cosim stalls at time zero with more than 32 outputs, so TOUT's selects are held
-# low there; the tout bench runs the controller's transistors.
 build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.v &: build/ctrl/hesfir_ctrl.json scripts/cosim_netlist.py
 	python3 scripts/cosim_netlist.py $< --top hesfir_ctrl --ports "$(CTRL_PORTS)" --model build/ctrl/hesfir_ctrl_cosim.vvp \
-	  --tied-low "tout_sel_0 tout_sel_1 tout_sel_2 tout_sel_3" \
 	  --verilog build/ctrl/hesfir_ctrl_cosim.v --spice build/ctrl/hesfir_ctrl_cosim.spice
 
 build/ctrl/hesfir_ctrl_cosim.vvp: build/ctrl/hesfir_ctrl_cosim.v build/ctrl/hesfir_ctrl.json

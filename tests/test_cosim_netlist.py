@@ -21,17 +21,20 @@ def test_ports_follow_the_given_order():
 
 def test_vectors_are_concatenated_in_port_order():
     found = cosim_netlist.bits(module(), ["clk", "rd", "sel"])
-    text = cosim_netlist.wrapper("ctrl", found, [])
-    assert "assign to_spice = {rd, sel[0], sel[1]};" in text
-    assert "output [2:0] to_spice" in text
+    text = cosim_netlist.wrapper("ctrl", found)
+    assert "assign to_spice0 = {rd, sel[0], sel[1]};" in text
+    assert "output [2:0] to_spice0" in text and "to_spice1" not in text
 
 
-def test_tied_outputs_leave_the_wrapper_and_get_tie_cells():
-    found = cosim_netlist.bits(module(), ["clk", "rd", "sel"])
-    assert "assign to_spice = {rd, sel[0]};" in cosim_netlist.wrapper("ctrl", found, ["sel_1"])
-    spice = cosim_netlist.subcircuit("ctrl", found, Path("/x/ctrl.vvp"), ["sel_1"])
-    assert "xtie0 VSS VSS VDD VDD open_tie0 sel_1 sky130_fd_sc_hd__conb_1" in spice
-    assert "[d_rd d_sel_0]" in spice and "d_sel_1" not in spice
+def test_outputs_split_into_ports_of_32_bits():
+    found = cosim_netlist.bits(module(outputs=35), ["clk", "rd", "sel"])
+    text = cosim_netlist.wrapper("ctrl", found)
+    assert "output [31:0] to_spice0, output [3:0] to_spice1" in text
+    assert "assign to_spice0 = {rd, sel[0], " in text and "sel[30]};" in text
+    assert "assign to_spice1 = {sel[31], sel[32], sel[33], sel[34]};" in text
+    spice = cosim_netlist.subcircuit("ctrl", found, Path("/x/ctrl.vvp"))
+    assert "d_sel_30 d_sel_31 d_sel_32" in spice
+    assert "xbuf35 a_sel_34 VSS VSS VDD VDD sel_34 sky130_fd_sc_hd__buf_2" in spice
 
 
 def test_wrong_port_list_is_refused():
@@ -39,16 +42,11 @@ def test_wrong_port_list_is_refused():
         cosim_netlist.bits(module(), ["clk", "sel"])
 
 
-def test_too_many_outputs_are_refused(tmp_path, monkeypatch):
+def test_unknown_top_is_refused(tmp_path, monkeypatch):
     design = tmp_path / "d.json"
-    design.write_text(__import__("json").dumps({"modules": {"ctrl": module(outputs=33)}}))
-    argv = ["cosim_netlist.py", str(design), "--top", "ctrl", "--ports", "clk sel rd", "--model", "m.vvp",
+    design.write_text(__import__("json").dumps({"modules": {"ctrl": module()}}))
+    argv = ["cosim_netlist.py", str(design), "--top", "other", "--ports", "clk sel rd", "--model", "m.vvp",
             "--verilog", str(tmp_path / "w.v"), "--spice", str(tmp_path / "w.spice")]
     monkeypatch.setattr(sys, "argv", argv)
-    with pytest.raises(SystemExit, match="at most 32"):
-        cosim_netlist.main()
-    monkeypatch.setattr(sys, "argv", argv + ["--tied-low", "sel_0 sel_1"])
-    cosim_netlist.main()
-    monkeypatch.setattr(sys, "argv", argv + ["--tied-low", "missing_pin"])
-    with pytest.raises(SystemExit, match="names no output"):
+    with pytest.raises(SystemExit, match="not in"):
         cosim_netlist.main()
