@@ -54,7 +54,7 @@ handover: all
 crossings:
 	python3 scripts/crossings.py
 
-ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
+ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim_inv.spice build/ctrl/hesfir_ctrl_cosim.vvp
 
 build/ctrl/hesfir_ctrl.json: rtl/hesfir_ctrl.sv Makefile
 	mkdir -p $(@D)
@@ -69,10 +69,12 @@ build/ctrl/hesfir_ctrl.spice: build/ctrl/hesfir_ctrl.json scripts/spice_netlist.
 	python3 scripts/spice_netlist.py $< $(HD_SPICE) $(LIB_TT) --top hesfir_ctrl --ports "$(CTRL_PORTS)" > $@.tmp
 	mv $@.tmp $@
 
-# the synthesised netlist in Icarus, for the long whole-filter benches
-build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.v &: build/ctrl/hesfir_ctrl.json scripts/cosim_netlist.py
+# the synthesised netlist in Icarus, for the long whole-filter benches, and the cheaper drive that
+# the mismatch bench uses
+build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim_inv.spice build/ctrl/hesfir_ctrl_cosim.v &: build/ctrl/hesfir_ctrl.json scripts/cosim_netlist.py
 	python3 scripts/cosim_netlist.py $< --top hesfir_ctrl --ports "$(CTRL_PORTS)" --model build/ctrl/hesfir_ctrl_cosim.vvp \
-	  --verilog build/ctrl/hesfir_ctrl_cosim.v --spice build/ctrl/hesfir_ctrl_cosim.spice
+	  --verilog build/ctrl/hesfir_ctrl_cosim.v --spice build/ctrl/hesfir_ctrl_cosim.spice \
+	  --inverting-spice build/ctrl/hesfir_ctrl_cosim_inv.spice
 
 build/ctrl/hesfir_ctrl_cosim.vvp: build/ctrl/hesfir_ctrl_cosim.v build/ctrl/hesfir_ctrl.json
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s hesfir_ctrl_cosim -o $@ $< build/ctrl/hesfir_ctrl.v $(HD_VERILOG)

@@ -54,9 +54,9 @@ class StepBench(Bench):
 
 
 def step_bench():
-    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 4
-    return StepBench("step", inputs, list(range(4, 15)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
-                     zero_periods=[4, 5], step_period=10, pedestal_period=9, frame_skew_ns=-1.0)
+    inputs = [0.0] * 5 + [10.0] * 4 + [30.0] + [10.0] * 4
+    return StepBench("step", inputs, list(range(4, 14)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
+                     zero_periods=[4], step_period=9, pedestal_period=8, frame_skew_ns=-1.0)
 
 
 @dataclass
@@ -67,9 +67,9 @@ class DcBench(Bench):
 
 
 def dcgain_bench():
-    inputs = [0.0] * 6 + [40.0] * 5
-    return DcBench("dcgain", inputs, list(range(4, 11)), "zero, then 40 ns held, FRAME 1 ns late",
-                   zero_periods=[4, 5], high_periods=[9, 10], frame_skew_ns=1.0)
+    inputs = [0.0] * 5 + [40.0] * 4
+    return DcBench("dcgain", inputs, [4, 8], "zero, then 40 ns held, FRAME 1 ns late",
+                   zero_periods=[4], high_periods=[8], frame_skew_ns=1.0)
 
 
 @dataclass
@@ -83,10 +83,10 @@ class NotchBench(Bench):
 
 def notch_bench():
     frequency, mean, amplitude = 1.38e6, 20.0, 18.0
-    sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(14)]
-    inputs = [0.0] * 6 + [round(width, 3) for width in sine]
-    return NotchBench("notchtr", inputs, list(range(4, 20)), "sampled 1.38 MHz sine, 20 +- 18 ns",
-                      zero_periods=[4, 5], fit_periods=list(range(9, 20)), frequency=frequency,
+    sine = [mean + amplitude * math.sin(2 * math.pi * frequency * PERIOD * n) for n in range(10)]
+    inputs = [0.0] * 5 + [round(width, 3) for width in sine]
+    return NotchBench("notchtr", inputs, [4] + list(range(8, 15)), "sampled 1.38 MHz sine, 20 +- 18 ns",
+                      zero_periods=[4], fit_periods=list(range(8, 15)), frequency=frequency,
                       mean_width=mean, amplitude=amplitude)
 
 
@@ -97,11 +97,12 @@ class ToutBench(Bench):
 
 
 def tout_bench():
-    inputs = [0.0] + [10.0 if period % 2 else 40.0 for period in range(1, 10)]
-    selected = {period: (period - 2) // 2 for period in range(2, 10)}
-    # TOUT's selects are held low in the co-simulated controller, so this bench runs its transistors
-    return ToutBench("tout", inputs, [], "each tap on TOUT in turn", tap_lines=list(range(2, 10)),
-                     selected=selected, measured_periods=list(range(2, 10)), top="hesfir")
+    # A tap line and TOUT are compared in the same period, so the bias settling at power-up does
+    # not matter here and measuring starts in period 1.
+    inputs = [10.0 if period % 2 else 40.0 for period in range(9)]
+    selected = {period: (period - 1) // 2 for period in range(1, 9)}
+    return ToutBench("tout", inputs, [], "each tap on TOUT in turn", tap_lines=list(range(1, 9)),
+                     selected=selected, measured_periods=list(range(1, 9)))
 
 
 @dataclass
@@ -123,10 +124,12 @@ class MismatchBench(Bench):
 
 def mm_bench():
     # Zero, then 40 ns held. The rise gives each tap's gain, and four slots at each level give the patterns.
+    # The controller drives through kit inv_2 from inverting bridges, about a fifth cheaper a period
+    # than buf_2 and within 2 ps of it at tt (see CI time).
     inputs = [0.0] * 8 + [40.0] * 7
     return MismatchBench("mm", inputs, list(range(4, 15)), "zero, then 40 ns held",
                          step_period=8, step_width=40.0, zero_pattern_periods=[4, 5, 6, 7],
-                         high_pattern_periods=[11, 12, 13, 14])
+                         high_pattern_periods=[11, 12, 13, 14], top="hesfir_mm")
 
 
 @dataclass

@@ -14,7 +14,7 @@ xcore VDD VSS IN IREF OUT TOUT
 + PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
 .ends hesfir
 
-* the same with the synthesised controller in Icarus, for the long whole-filter benches (TOUT held off)
+* the same with the synthesised controller in Icarus, for the long whole-filter benches
 .subckt hesfir_cosim VDD VSS CLK FRAME RSTN IN IREF OUT TOUT TEN TSEL0 TSEL1 TEST
 xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
@@ -27,6 +27,20 @@ xcore VDD VSS IN IREF OUT TOUT
 + RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
 + PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
 .ends hesfir_cosim
+
+* the same with the controller's outputs through kit inv_2 from inverting bridges, for the mismatch bench
+.subckt hesfir_mm VDD VSS CLK FRAME RSTN IN IREF OUT TOUT TEN TSEL0 TSEL1 TEST
+xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
++ CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
++ RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1 RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3
++ PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
++ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl_cosim_inv
+
+xcore VDD VSS IN IREF OUT TOUT
++ CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3 RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1
++ RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
++ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
+.ends hesfir_mm
 
 * analog blocks and their steering cells
 .subckt hesfir_core VDD VSS IN IREF OUT TOUT

@@ -50,3 +50,13 @@ def test_unknown_top_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(sys, "argv", argv)
     with pytest.raises(SystemExit, match="not in"):
         cosim_netlist.main()
+
+
+def test_inverting_view_drives_inv_2_from_inverted_bridges():
+    found = cosim_netlist.bits(module(), ["clk", "rd", "sel"])
+    spice = cosim_netlist.subcircuit("ctrl", found, Path("/x/ctrl.vvp"), "inverter", "ctrl_cosim_inv")
+    assert ".subckt ctrl_cosim_inv VDD VSS clk rd sel_0 sel_1" in spice
+    assert "dac_bridge(out_low={vdd} out_high=0 " in spice
+    assert "xbuf0 a_rd VSS VSS VDD VDD rd sky130_fd_sc_hd__inv_2" in spice
+    plain = cosim_netlist.subcircuit("ctrl", found, Path("/x/ctrl.vvp"))
+    assert "dac_bridge(out_low=0 out_high={vdd} " in plain and "buf_2" in plain and ".ends ctrl_cosim" in plain
