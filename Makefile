@@ -5,7 +5,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 HD_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
-CTRL_PORTS := clk frame rst_n ten tsel test capen csel2 csel4 rden rsel2 rsel4 sns2 sns4 pre1_n pre2_n pre4_n rd add_pre_n add_rden add_rd tout_sel
+CTRL_PORTS := clk frame rst_n ten tsel test capen csel2 csel4 rden rsel2 rsel4 sns2 sns4 pre1_n pre2_n pre4_n rd add_pre_n add_rden add_rd tout_sel in_en
 DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp

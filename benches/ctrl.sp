@@ -14,7 +14,7 @@ xctrl vdd 0 clk frame rstn low low low low
 + capen csel2_0 csel2_1 csel4_0 csel4_1 csel4_2 csel4_3
 + rden rsel2_0 rsel2_1 rsel4_0 rsel4_1 rsel4_2 rsel4_3 sns2_0 sns2_1 sns4_0 sns4_1 sns4_2 sns4_3
 + pre1 pre2_0 pre2_1 pre4_0 pre4_1 pre4_2 pre4_3
-+ rd apre arden ard ts0 ts1 ts2 ts3 hesfir_ctrl
++ rd apre arden ard ts0 ts1 ts2 ts3 inen hesfir_ctrl
 
 * loads: the taps' control gates plus wire
 crd rd 0 30f

@@ -6,40 +6,43 @@ xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
 + RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1 RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3
 + PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
-+ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl
++ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_ctrl
 
 xcore VDD VSS IN IREF OUT TOUT
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3 RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1
 + RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
-+ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
++ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_core
 .ends hesfir
 
-* the same with the synthesised controller in Icarus, for the long whole-filter benches (TOUT held off)
+* the same with the synthesised controller in Icarus, for the long whole-filter benches
 .subckt hesfir_cosim VDD VSS CLK FRAME RSTN IN IREF OUT TOUT TEN TSEL0 TSEL1 TEST
 xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
 + RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1 RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3
 + PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
-+ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl_cosim
++ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_ctrl_cosim
 
 xcore VDD VSS IN IREF OUT TOUT
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3 RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1
 + RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
-+ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
++ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_core
 .ends hesfir_cosim
 
 * analog blocks and their steering cells
 .subckt hesfir_core VDD VSS IN IREF OUT TOUT
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3 RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1
 + RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
-+ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3
++ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN
 
 * bias and trip-point loop
 xbias VDD VSS IREF VBN VBC hesfir_bias
 xcmpbias VDD VSS VBN VBC VCTL VCTL hesfir_cmpbias
 
 * the input and the readout edges are buffered once, so every tap sees the same edge
-xbufin IN VSS VSS VDD VDD IN_B sky130_fd_sc_hd__buf_4
+* IN is gated here, not in the controller, so that a test period of zero captures with the same
+* branch enables and bias load as a zero-width input. and2_4 has buf_4's output stage. IN is on A,
+* next to the output node, and IN_EN, a level that changes at the phase 4 edge, on B.
+xgatein IN IN_EN VSS VSS VDD VDD IN_B sky130_fd_sc_hd__and2_4
 xbufrd RD_C VSS VSS VDD VDD RD sky130_fd_sc_hd__buf_4
 xbufard ADD_RD_C VSS VSS VDD VDD ADD_RD sky130_fd_sc_hd__buf_4
 

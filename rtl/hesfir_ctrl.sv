@@ -3,7 +3,9 @@
 // pool plates of each tap over its one set of branches. FRAME is sampled on the falling CLK edge in
 // phase 1 and reloads phase 2 at the next rising edge, so the filter realigns to the front end every
 // period. Every output is a registered level: branch enables and plate selects change on falling
-// edges, the readout edge and the precharges on rising edges.
+// edges, the readout edge, the precharges, the input gate and the TOUT selects on rising edges.
+// With TEST high the input is gated to zero except for one reference pulse every nine periods, and
+// TOUT shows each tap before and after it, so a tester can take every plate's coefficient.
 
 module hesfir_ctrl (
     input  logic        clk,
@@ -27,7 +29,8 @@ module hesfir_ctrl (
     output logic        add_pre_n,
     output logic        add_rden,
     output logic        add_rd,
-    output logic [3:0]  tout_sel
+    output logic [3:0]  tout_sel,
+    output logic        in_en
 );
 
     localparam logic [3:0] PH1 = 4'b0001;
@@ -110,6 +113,40 @@ module hesfir_ctrl (
             add_rden <= phase == PH2 || phase == PH3 || phase == PH4;
         end
 
+    // test sequence, decided on the falling edge in phase 3 for the coming period
+    // A round is nine periods: four of zero read on TOUT as the baseline, the reference pulse, and
+    // four of zero that read it back (step 0 to 8, reference at 4). Nine periods move the reference
+    // one slot on, so four rounds reach every plate. Three more periods of zero lead the first round,
+    // because a plate read in the baseline may still hold an input from before TEST.
+    localparam logic [2:0] LEAD = 3'd0;
+    localparam logic [2:0] DONE = 3'd5;
+
+    logic       testing;
+    logic [3:0] step;
+    logic [2:0] round;
+
+    always_ff @(negedge clk or posedge rst)
+        if (rst) begin
+            testing <= 1'b0;
+            step    <= '0;
+            round   <= LEAD;
+        end else if (phase == PH3) begin
+            if (!test)
+                testing <= 1'b0;
+            else if (!testing) begin
+                testing <= 1'b1;
+                step    <= 4'd6;
+                round   <= LEAD;
+            end else if (round != DONE) begin
+                step <= step == 4'd8 ? 4'd0 : step + 4'd1;
+                if (step == 4'd8)
+                    round <= round + 3'd1;
+            end
+        end
+
+    logic shown;
+    assign shown = round != LEAD && round != DONE && step != 4'd8;
+
     // readout and precharge levels, on rising edges
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
@@ -120,6 +157,7 @@ module hesfir_ctrl (
             add_pre_n <= 1'b0;
             add_rd    <= 1'b0;
             tout_sel  <= '0;
+            in_en     <= 1'b1;
         end else begin
             pre1_n    <= phase_next != PH3 && phase_next != IDLE;
             pre2_n    <= phase_next == PH3 ? ~pair(slot_next) : phase_next == IDLE ? 2'b00 : 2'b11;
@@ -127,8 +165,11 @@ module hesfir_ctrl (
             rd        <= phase_next == PH2;
             add_pre_n <= phase_next != PH1 && phase_next != IDLE;
             add_rd    <= phase_next == PH3 || phase_next == PH4;
+            // the test state moves only in phase 3, so these change at the phase 4 edge, clear of
+            // every input pulse and tap pulse
             for (int k = 0; k < 4; k++)
-                tout_sel[k] <= ten && !test && tsel == 2'(k);
+                tout_sel[k] <= testing ? shown && step[1:0] == 2'(k) : ten && !test && tsel == 2'(k);
+            in_en     <= !testing || step == 4'd4;
         end
 
 endmodule

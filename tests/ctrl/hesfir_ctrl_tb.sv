@@ -25,6 +25,7 @@ module hesfir_ctrl_tb;
     logic [3:0]  csel4, rsel4, sns4, pre4_n;
     logic        rd, add_pre_n, add_rden, add_rd;
     logic [3:0]  tout_sel;
+    logic        in_en;
     logic [10:0] plate_csel, plate_rsel, plate_sns, plate_pre_n;
 
     hesfir_ctrl dut (.*);
@@ -86,8 +87,8 @@ module hesfir_ctrl_tb;
 
     // no output may be unknown once reset is asserted
     task automatic check_known(input string where);
-        logic [59:0] all;
-        all = {capen, rden, plate_csel, plate_rsel, plate_sns, plate_pre_n, rd, add_pre_n, add_rden, add_rd, tout_sel};
+        logic [60:0] all;
+        all = {capen, rden, plate_csel, plate_rsel, plate_sns, plate_pre_n, rd, add_pre_n, add_rden, add_rd, tout_sel, in_en};
         if ($isunknown(all)) begin
             unknown++;
             $display("UNKNOWN at %0t (%s): %b", $time, where, all);
@@ -212,6 +213,7 @@ module hesfir_ctrl_tb;
             end
             check(add_pre_n, 1'b0, "adder precharge in phase 1", p);
             check(rd, 1'b0, "rd low in phase 1", p);
+            check(in_en, 1'b1, "input let in outside test", p);
         end
         // mid phase 2
         #(base + 70 - $time);
@@ -271,6 +273,7 @@ module hesfir_ctrl_tb;
         check(&(~plate_pre_n), 1'b1, "all plates precharge in reset", -1);
         check(&plate_sns, 1'b1, "all sense switches on in reset", -1);
         check(|{capen, rden, plate_csel[10:1], plate_rsel[10:1], rd, add_rd}, 1'b0, "nothing enabled in reset", -1);
+        check(in_en, 1'b1, "input let in during reset", -1);
         // the schedule holds once every tap has read a plate captured after alignment; a runt costs
         // its period plus the pipeline
         for (int p = 0; p < periods; p++)
