@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sequences  # noqa: E402
 
 NOMINAL = (0.21, 0.28, 0.28, 0.21)
+POOL = (1, 2, 4, 4)
 WIDTH = re.compile(r"(?m)^\s*(y|t|tout)(\d+)\s*=\s*(\S+)")
 
 
@@ -118,7 +119,38 @@ def impulse(widths, bench=sequences.IMPULSE):
         "zero_ns": zero}
 
 
-BENCHES = {"impulse": impulse, "gain": gain, "step": step, "dcgain": dcgain, "notchtr": notchtr, "tout": tout, "mm": mm}
+def round_coefficients(widths, reference_period, reference_width):
+    """What a tester takes from one round of the test sequence: b_k from OUT and a_k from TOUT, each
+    the change from the zero captured four periods earlier on the same plate to the reference."""
+    n = reference_period
+    figures = {}
+    for k in range(4):
+        figures[f"b{k}"] = (need(widths, "y", n + k) - need(widths, "y", n + k - 4)) / reference_width
+    for k in range(4):
+        # a tap pulse is complementary, so it shortens as the input grows
+        figures[f"a{k}"] = (need(widths, "tout", n + k - 4) - need(widths, "tout", n + k)) / reference_width
+    return figures
+
+
+def prodtest(widths, bench=sequences.PRODTEST):
+    """Every round's coefficients; a single round's are named b0..b3 and a0..a3, and those of more
+    rounds by the plate that took the reference (bK_pJ), the plate of slot n mod pool."""
+    if bench.rounds == 1:
+        return round_coefficients(widths, bench.reference_periods[0], bench.reference_width)
+    figures = {}
+    for n in bench.reference_periods:
+        for name, value in round_coefficients(widths, n, bench.reference_width).items():
+            k = int(name[1])
+            figures[f"{name}_p{n % POOL[k]}"] = value
+    return figures
+
+
+def prodtest_all(widths):
+    return prodtest(widths, sequences.PRODTEST_ALL)
+
+
+BENCHES = {"impulse": impulse, "gain": gain, "step": step, "dcgain": dcgain, "notchtr": notchtr, "tout": tout, "mm": mm,
+           "prodtest": prodtest, "prodtest_all": prodtest_all}
 
 
 def main():

@@ -165,6 +165,35 @@ def handover_bench():
                          "sense switch gates saved over six slot hand-overs", pools=pools)
 
 
+@dataclass
+class ProdtestBench(Bench):
+    # TEST rises in phase 4 of the period before test_period, so phase 3 of test_period samples it
+    # first. The controller then captures zero for seven periods and lets the reference in at
+    # test_period + 8, and every nine periods after that, each round one slot later.
+    test_period: int = 1
+    rounds: int = 1
+    reference_width: float = 40.0
+
+    @property
+    def reference_periods(self):
+        return [self.test_period + 8 + 9 * round for round in range(self.rounds)]
+
+    @property
+    def test_rise_ns(self):
+        return start_ns(self.test_period - 1) + 160
+
+
+def prodtest_bench(rounds=1, name="prodtest"):
+    # A 40 ns pulse arrives every period, before TEST as well, and the controller gates all but the
+    # references. With test_period 1 the first baseline output is period 5, after the bias settles.
+    test_period = 1
+    last = test_period + 8 + 9 * (rounds - 1) + 3
+    outputs = [p for round in range(rounds) for p in range(test_period + 4 + 9 * round, test_period + 12 + 9 * round)]
+    about = "production test sequence, 40 ns on IN every period" + (f", {rounds} rounds" if rounds > 1 else ", one round")
+    return ProdtestBench(name, [40.0] * (last + 1), outputs, about, tap_lines=list(outputs),
+                         test_period=test_period, rounds=rounds)
+
+
 GAIN = gain_bench()
 STEP = step_bench()
 DCGAIN = dcgain_bench()
@@ -174,4 +203,6 @@ SUPPLY = supply_bench()
 MM = mm_bench()
 IMPULSE = impulse_bench()
 HANDOVER = handover_bench()
-ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM, IMPULSE, HANDOVER]
+PRODTEST = prodtest_bench()
+PRODTEST_ALL = prodtest_bench(rounds=4, name="prodtest_all")
+ALL = [GAIN, STEP, DCGAIN, NOTCH, TOUT, SUPPLY, MM, IMPULSE, HANDOVER, PRODTEST, PRODTEST_ALL]

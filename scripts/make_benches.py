@@ -86,8 +86,11 @@ def deck(bench, setting="ci"):
     else:
         lines += ["vten ten_s 0 0", "rten ten_s ten 500", "vtsel0 tsel0_s 0 0", "rtsel0 tsel0_s tsel0 500",
                   "vtsel1 tsel1_s 0 0", "rtsel1 tsel1_s tsel1 500"]
-    lines += ["vtest test_s 0 0", "rtest test_s test 500",
-              "",
+    if isinstance(bench, sequences.ProdtestBench):
+        lines += pwl("test", "test", levels([0, 1], [0.0, bench.test_rise_ns]))
+    else:
+        lines += ["vtest test_s 0 0", "rtest test_s test 500"]
+    lines += ["",
               "* reference current with its source resistance",
               "iref vdd iref 10u",
               "rref vdd iref 10meg",
@@ -110,6 +113,9 @@ def deck(bench, setting="ci"):
         saves += ["v(tout)"] + [f"v(xdut.xcore.t{k})" for k in range(4)]
         for p in bench.measured_periods:
             measures += [width(f"t{p}", f"xdut.xcore.t{bench.selected[p]}", p, 45), width(f"tout{p}", "tout", p, 45)]
+    if isinstance(bench, sequences.ProdtestBench):
+        saves += ["v(tout)"]
+        measures += [width(f"tout{p}", "tout", p, 45) for p in bench.tap_lines]
     if isinstance(bench, sequences.SupplyBench):
         saves += ["i(vdd)"]
         first, last = bench.average_periods[0], bench.average_periods[-1] + 1

@@ -184,3 +184,89 @@ def test_the_script_prints_figures(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert done.returncode == 0
     assert "gain = 0.98" in done.stdout
+
+
+def prodtest_log(bench, taps=TAPS, gains=(0.3, 0.4, 0.4, 0.3), pattern=(0.0, 0.0, 0.0, 0.0), plate_scale=None):
+    """OUT and TOUT widths of the test sequence: zero captured but for the references, TOUT on tap
+    (p - n) mod 4 around each reference n, a per-slot offset on OUT, and a plate's coefficients
+    scaled by plate_scale[(k, n mod pool)]."""
+    plate_scale = plate_scale or {}
+    held = {n: bench.reference_width for n in bench.reference_periods}
+    lines = []
+    for p in bench.outputs:
+        y = OFFSET_NS + pattern[p % 4]
+        for k in range(4):
+            x = held.get(p - k, 0.0)
+            y += taps[k] * plate_scale.get((k, (p - k) % figures.POOL[k]), 1.0) * x
+        lines.append(f"y{p} = {y * 1e-9:.9e}")
+    for p in bench.tap_lines:
+        n = next(n for n in bench.reference_periods if n - 4 <= p <= n + 3)
+        k = (p - n) % 4
+        x = held.get(p - k, 0.0)
+        width = 31.0 + 0.1 * k - gains[k] * plate_scale.get((k, (p - k) % figures.POOL[k]), 1.0) * x
+        lines.append(f"tout{p} = {width * 1e-9:.9e}")
+    return "\n".join(lines)
+
+
+def test_prodtest_bench_fits_its_budget():
+    bench = sequences.PRODTEST
+    # reset period and the periods of the round, outputs after the bias has settled
+    assert bench.periods + 1 <= 15
+    assert min(bench.outputs) >= 4
+    n = bench.reference_periods[0]
+    assert bench.outputs == list(range(n - 4, n + 4)) and bench.tap_lines == bench.outputs
+    assert bench.inputs[n] == bench.reference_width
+
+
+@pytest.mark.parametrize("taps,gains", [((0.20, 0.29, 0.27, 0.22), (0.29, 0.41, 0.38, 0.31)),
+                                        ((0.22, 0.27, 0.29, 0.20), (0.31, 0.38, 0.41, 0.29))])
+def test_prodtest_gives_each_coefficient(taps, gains):
+    # a slot pattern on OUT cancels, because each difference is taken on the same slot
+    text = prodtest_log(sequences.PRODTEST, taps, gains, pattern=(0.3, -0.2, 0.1, 0.0))
+    result = figures.prodtest(figures.read_widths(text))
+    for k in range(4):
+        assert result[f"b{k}"] == pytest.approx(taps[k], abs=1e-7)
+        assert result[f"a{k}"] == pytest.approx(gains[k], abs=1e-7)
+
+
+def test_prodtest_of_every_plate():
+    bench = sequences.PRODTEST_ALL
+    weak = {(2, 3): 0.9, (1, 0): 1.05}
+    result = figures.prodtest_all(figures.read_widths(prodtest_log(bench, plate_scale=weak)))
+    assert len(result) == 2 * 11
+    for k in range(4):
+        for j in range(figures.POOL[k]):
+            scale = weak.get((k, j), 1.0)
+            assert result[f"b{k}_p{j}"] == pytest.approx(TAPS[k] * scale, abs=1e-7)
+            assert result[f"a{k}_p{j}"] == pytest.approx((0.3, 0.4, 0.4, 0.3)[k] * scale, abs=1e-7)
+
+
+def test_prodtest_refuses_a_missing_tout():
+    n = sequences.PRODTEST.reference_periods[0]
+    text = "\n".join(line for line in prodtest_log(sequences.PRODTEST).split("\n") if not line.startswith(f"tout{n + 2} "))
+    with pytest.raises(figures.MissingWidth, match=f"tout{n + 2}"):
+        figures.prodtest(figures.read_widths(text))
+
+
+def test_prodtest_refuses_a_failed_output():
+    n = sequences.PRODTEST.reference_periods[0]
+    text = prodtest_log(sequences.PRODTEST).replace(f"y{n - 4} = ", f"y{n - 4} = failed")
+    with pytest.raises(figures.MissingWidth):
+        figures.prodtest(figures.read_widths(text))
+
+
+def test_the_prodtest_deck_measures_what_the_figures_need():
+    deck = (ROOT / "benches/prodtest.sp").read_text()
+    bench = sequences.PRODTEST
+    for p in bench.outputs:
+        assert f".meas tran y{p} " in deck and f".meas tran tout{p} " in deck
+    assert f"{bench.test_rise_ns:.3f}n 0 {bench.test_rise_ns + 0.2:.3f}n {{vdd}}" in deck
+    assert "hesfir_cosim" in deck
+
+
+def test_prodtest_rounds_reach_every_slot():
+    bench = sequences.PRODTEST_ALL
+    assert sorted(n % 4 for n in bench.reference_periods) == [0, 1, 2, 3]
+    assert bench.periods == bench.reference_periods[-1] + 4
+    deck = (ROOT / "benches/prodtest_all.sp").read_text()
+    assert all(f".meas tran tout{p} " in deck for p in bench.tap_lines)
