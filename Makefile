@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover prodtest-corners clean
 
 all: ctrl benches layout
 
@@ -49,6 +49,16 @@ handover: all
 	signoff sim signoff/handover/hesfir_handover.toml handover_ss --corner ss & ss=$$!; \
 	signoff sim signoff/handover/hesfir_handover.toml handover_ff --corner ff & ff=$$!; \
 	wait $$ss && wait $$ff
+
+# the test sequence's four rounds, every plate's coefficients, whole filter at tt, ss and ff, two runs at a time
+prodtest-corners: all
+	status=0; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_tt --corner tt & tt=$$!; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_ss --corner ss & ss=$$!; \
+	wait $$tt || status=1; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_ff --corner ff || status=1; \
+	wait $$ss || status=1; \
+	exit $$status
 
 # the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
 crossings:
