@@ -117,7 +117,8 @@ module hesfir_ctrl (
     // A round is nine periods: four of zero read on TOUT as the baseline, the reference pulse, and
     // four of zero that read it back (step 0 to 8, reference at 4). Nine periods move the reference
     // one slot on, so four rounds reach every plate. Three more periods of zero lead the first round,
-    // because a plate read in the baseline may still hold an input from before TEST.
+    // because a plate read in the baseline may still hold an input from before TEST. After the fourth
+    // round zero is captured and TOUT is off until TEST falls.
     localparam logic [2:0] LEAD = 3'd0;
     localparam logic [2:0] DONE = 3'd5;
 
@@ -147,7 +148,7 @@ module hesfir_ctrl (
     logic shown;
     assign shown = round != LEAD && round != DONE && step != 4'd8;
 
-    // readout and precharge levels, on rising edges
+    // readout, precharge, TOUT and input gate levels, on rising edges
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
             pre1_n    <= 1'b0;
