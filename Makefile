@@ -5,14 +5,14 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 HD_VERILOG := $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
-CTRL_PORTS := clk frame rst_n ten tsel test capen csel2 csel4 rden rsel2 rsel4 sns2 sns4 pre1_n pre2_n pre4_n rd add_pre_n add_rden add_rd tout_sel
+CTRL_PORTS := clk frame rst_n ten tsel test capen csel2 csel4 rden rsel2 rsel4 sns2 sns4 pre1_n pre2_n pre4_n rd add_pre_n add_rden add_rd tout_sel in_en
 DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 *lpflow*
 
 export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover prodtest-corners clean
 
 all: ctrl benches layout
 
@@ -49,6 +49,16 @@ handover: all
 	signoff sim signoff/handover/hesfir_handover.toml handover_ss --corner ss & ss=$$!; \
 	signoff sim signoff/handover/hesfir_handover.toml handover_ff --corner ff & ff=$$!; \
 	wait $$ss && wait $$ff
+
+# the test sequence's four rounds, every plate's coefficients, whole filter at tt, ss and ff, two runs at a time
+prodtest-corners: all
+	status=0; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_tt --corner tt & tt=$$!; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_ss --corner ss & ss=$$!; \
+	wait $$tt || status=1; \
+	signoff sim signoff/prodtest/hesfir_prodtest.toml prodtest_all_ff --corner ff || status=1; \
+	wait $$ss || status=1; \
+	exit $$status
 
 # the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
 crossings:
