@@ -34,12 +34,12 @@ xctrl VDD VSS CLK FRAME RSTN TEN TSEL0 TSEL1 TEST
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3
 + RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1 RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3
 + PRE1_N PRE2_N0 PRE2_N1 PRE4_N0 PRE4_N1 PRE4_N2 PRE4_N3
-+ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_ctrl_cosim_inv
++ RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_ctrl_cosim_inv
 
 xcore VDD VSS IN IREF OUT TOUT
 + CAPEN CSEL2_0 CSEL2_1 CSEL4_0 CSEL4_1 CSEL4_2 CSEL4_3 RDEN RSEL2_0 RSEL2_1 RSEL4_0 RSEL4_1
 + RSEL4_2 RSEL4_3 SNS2_0 SNS2_1 SNS4_0 SNS4_1 SNS4_2 SNS4_3 PRE1_N PRE2_N0 PRE2_N1 PRE4_N0
-+ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 hesfir_core
++ PRE4_N1 PRE4_N2 PRE4_N3 RD_C ADD_PRE_N ADD_RDEN ADD_RD_C TSEL_0 TSEL_1 TSEL_2 TSEL_3 IN_EN hesfir_core
 .ends hesfir_mm
 
 * analog blocks and their steering cells
