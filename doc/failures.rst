@@ -388,3 +388,14 @@ Pattern over the slots at 40 ns input
    mended and the change was not kept. The zero-input pattern rose although the plate node's total
    stayed at 34.7 fF, which is not traced yet. d_T also rose from 2.82 to 2.96 ns at tt
    (``make crossings``), because SENSE moved two tracks up.
+
+   Attempt 3 left the drawn core alone and gave the schematic pool plates the first plate's
+   coupling net by net, as ``signoff extract`` gives it (2.25 fF from the plate node to SENSE,
+   0.53 fF to DR, 0.33 fF to DC and the smaller ones to the other ports, the rest to VSS), so that
+   every plate of a tap would lose the same share of its sample. A run of ``mm`` without mismatch
+   (tt, extracted core, ``signoff sim``) gave a zero-input pattern of 65.6 ps against 12.3 ps
+   with the totals to VSS, and 56.1 ps against 49.7 ps at 40 ns. Slot 0 read 110 ps above the
+   other three and every zero-input width fell by about 150 ps, so the shared sense line, which
+   now carries 2.25 fF from each held plate, moves the plates by slot. This was not traced
+   further and not kept. The row stays on the pending list with the CI run's figure, and the
+   pattern of the pool plates waits for hesfir_plate's own layout.
