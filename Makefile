@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover flow clean
 
 all: ctrl benches layout
 
@@ -53,6 +53,10 @@ handover: all
 # the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
 crossings:
 	python3 scripts/crossings.py
+
+# the controller through the stock OpenROAD flow, into build/flow: violations and slack at slow and fast
+flow:
+	python3 flow/run_flow.py
 
 ctrl: build/ctrl/hesfir_ctrl.spice build/ctrl/hesfir_ctrl_cosim.spice build/ctrl/hesfir_ctrl_cosim.vvp
 
