@@ -162,6 +162,14 @@ MOS capacitor out of the model range
 Benches and tools
 -----------------
 
+Flow router held up by the die edge
+   The first run of the stock OpenROAD flow on the controller used the default 1 um core margin
+   and all eight threads. A met4 power strap landed at the core's right edge, beside the met3 pins
+   on the die edge, and the router needed 30 iterations to clear the spacing errors between them
+   (995 s wall and 3,144 CPU-s, with waiting threads burning CPU in global placement). A 5 um core
+   margin and one thread give a clean route after a few iterations, and the whole flow now takes
+   about 240 CPU-s (``make flow``).
+
 Timestep sensitivity of the whole filter
    On the first cut, tap widths moved by up to 1 ns with the step cap (w40 = 14.5 ns at a 5 ns cap
    against 19.3 ns at 0.05 ns, default reltol, ``trcap`` at tt), and whole-filter widths after a
