@@ -57,8 +57,11 @@ First review
    * - 6
      - The test sequence could not give the coefficients.
      - medium
-     - Zero captured for four periods before the reference, TOUT and OUT read in both groups.
-     - Not built yet: the test sequence and its cocotb bench are on the pending list.
+     - Zero captured for four periods before the reference, TOUT and OUT read in both groups,
+       four rounds one slot apart.
+     - The cocotb cases in ``ctrlsim`` (nominal model, one adder unit missing, a weak tap-2 plate,
+       each flagged on its own tap and plate); ``prodtest`` runs one round on the whole filter at
+       tt in CI, and ``make prodtest-corners`` the four rounds at tt, ss and ff.
    * - 7
      - The CI time estimate was not supported.
      - medium
@@ -109,10 +112,11 @@ Second review
        FRAME 1 ns early and ``dcgain`` with FRAME 1 ns late.
    * - 3
      - The first production-test round subtracts a baseline that still holds earlier pulses.
-     - not built yet
-     - The test sequence must capture zero for three more periods before n-4 and from n+1 to
-       n+4, and one cocotb case must start with 40 ns pulses already in the filter.
-     - On the pending list with the test sequence.
+     - fixed
+     - The test sequence captures zero for three more periods before n-4 and from n+1 to n+4,
+       with the input held off by IN_EN, not by the capture branch, so the baseline plates see the
+       same bias load as with a zero-width input.
+     - The cocotb case that starts with 40 ns pulses already in the filter, in ``ctrlsim``.
    * - 4
      - The noise bench left out comparator noise below 1/(2T), which reaches the output in full.
      - fixed

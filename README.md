@@ -40,7 +40,7 @@ extracted core: 15.96 ns at tt, 16.57 ns at ss, 10.80 ns at ff).
 | hesfir_cmpbias | cells/hesfir_cmpbias.spice | replica of the comparators' first stage, error amplifier against a resistor divider, VCTL |
 | hesfir_bias | cells/hesfir_bias.spice | cascode NMOS mirror from IREF: VBN and VBC |
 | hesfir_tout | cells/hesfir_tout.spice | 4:1 selection of T0..T3 and a driver into 2 pF |
-| hesfir_ctrl | rtl/hesfir_ctrl.sv | phase and slot registers, FRAME alignment, branch enables and plate controls; synthesised to sky130_fd_sc_hd |
+| hesfir_ctrl | rtl/hesfir_ctrl.sv | phase and slot registers, FRAME alignment, branch enables and plate controls, TOUT selects and the test sequence; synthesised to sky130_fd_sc_hd |
 | hesfir | cells/hesfir.spice | top level |
 
 ## Ports
@@ -56,10 +56,27 @@ extracted core: 15.96 ns at tt, 16.57 ns at ss, 10.80 ns at ff).
 | OUT | out | output pulse from the phase-3 edge, load 100 fF |
 | TOUT | out | tap TSEL's pulse into 2 pF while TEN is high, low otherwise |
 | TEN, TSEL[1:0] | in | show a tap on TOUT |
-| TEST | in | production test sequence (not built yet; it turns TOUT off) |
+| TEST | in | production test sequence, below; overrides TEN and TSEL |
 
 The Icarus cases run FRAME 0.5 ns early and late, and the whole-filter `step` and `dcgain` benches
 run it 1 ns early and 1 ns late.
+
+## Production test
+
+TEST is sampled on the falling CLK edge in phase 3. From the next period the controller holds the
+input off, through a kit and2 in front of the input buffer whose second input (IN_EN) changes only
+at the phase-4 edge, so the plates capture zero exactly as they would with no pulse. The tester
+drives a 40 ns pulse on IN every period. The reference is let in eight periods after TEST was
+sampled (period n), and then every nine periods, four rounds in all, each one slot later, so all 11
+plates are measured. TOUT shows T0..T3 in periods n-4 to n-1 and again in n to n+3, which are the
+same plates, and OUT in the same periods gives b_k = (y[n+k] - y[n+k-4]) / x_ref. After the fourth
+round the input stays off and TOUT low until TEST falls.
+
+The `prodtest` bench runs one round on the whole filter at tt in CI. `make prodtest-corners` runs
+all four rounds at tt, ss and ff. The cocotb bench (tests/ctrl/sequence_bench.py, run by `ctrlsim`)
+drives the controller in Icarus with the plates and the adder emulated on the model, and checks
+that the sequence yields the model's coefficients, flags a missing adder unit and a weak tap-2
+plate on the right tap and plate, and leaves no earlier input in the baseline.
 
 ## Results
 
@@ -142,13 +159,16 @@ gives on the first plate's nets (35 fF on the plate node, 9 and 11 fF on the ste
 The project needs `signoff`, the sign-off command installed on the build machine. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 is on `signoff/pending`. It also needs ngspice 45 with its d_cosim bridge to Icarus (ivlng), Yosys
-with read_slang, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy
-and pytest (`requirements.txt`), and a Python with the klayout module for the layout (`$PYTHON_EXE`).
+with read_slang, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy, scipy, pytest and cocotb (`requirements.txt`), and a Python with
+the klayout module for the layout (`$PYTHON_EXE`).
 
-The long whole-filter benches run the synthesised controller in Icarus through d_cosim, with its
-outputs through kit buffers into the analog blocks (top level `hesfir_cosim`). Icarus there handles
-at most 32 outputs, so TOUT's four selects are held low in that view, and the `tout` and `supply`
-benches run the controller's transistors (top level `hesfir`).
+The whole-filter benches run the synthesised controller in Icarus through d_cosim, with its
+outputs through kit buffers into the analog blocks (top level `hesfir_cosim`). Icarus passes each
+port as one 32-bit word, so the wrapper splits the outputs into ports of at most 32 bits. The
+mismatch bench drives kit inv_2 from inverting bridges instead (top level `hesfir_mm`), which is
+cheaper a period and agreed with the buffers within 6 ps at tt. The `supply` bench runs the
+controller's transistors (top level `hesfir`).
 
 ## Use
 
@@ -172,6 +192,9 @@ shortest gap between one plate's switch turning off and the next one's turning o
 tap (49.59 ns at ss and 49.76 ns at ff in this version, extracted core).
 `make crossings` runs the block benches at the crossings of process, temperature, supply, passives and
 IREF, and writes their figures against the budgets into doc/crossings.rst.
+`make flow` runs the controller through the stock OpenROAD flow (flow/run_flow.py, into build/flow)
+and prints its violations and its worst setup and hold slack over the slow and fast corners; CI
+runs the same script as the `flow` bench.
 
 ## Repository
 
