@@ -12,7 +12,7 @@ export TMPDIR := /tmp
 
 PYTHON_EXE ?= python3
 
-.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover prodtest-corners flow clean
+.PHONY: all setup demo ctrl benches layout layout-plot test convergence crossings handover prodtest-corners flow datasheet clean
 
 all: ctrl benches layout
 
@@ -63,6 +63,11 @@ prodtest-corners: all
 # the block benches at the crossings of process, temperature, supply, passives and IREF, into doc/crossings.rst
 crossings:
 	python3 scripts/crossings.py
+
+# doc/datasheet_results.rst and doc/plot_*.png from a sign-off run's spec folder
+SPEC ?= build/signoff/hesfir/spec
+datasheet:
+	python3 scripts/datasheet.py $(SPEC)
 
 # the controller through the stock OpenROAD flow, into build/flow: violations and slack at slow and fast
 flow:
