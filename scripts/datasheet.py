@@ -300,7 +300,9 @@ def limit_text(row):
 
 
 def status_text(result):
-    text = result.status.replace(" (stretch)", "")
+    # signoff adds "on the schematic" wherever any cell of the bench has no layout, which is every
+    # bench here, so the Netlist column says what was extracted instead
+    text = result.status.replace(" (stretch)", "").replace(" on the schematic", "")
     if result.row.stretch:
         text += " (stretch)"
     if result.pending:

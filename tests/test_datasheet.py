@@ -88,6 +88,7 @@ def test_status_and_netlist(run):
     rows = by_name(made(run)[1])
     assert datasheet.status_text(rows["pattern_mismatch"]) == "missed, pending"
     assert datasheet.status_text(rows["noise_stretch"]) == "missed (stretch)"
+    assert datasheet.status_text(rows["noise"]) == "met"
     assert datasheet.status_text(rows["model_notch"]) == "not measured, pending"
     assert rows["tap0_gain"].kind == "extracted core"
     assert rows["noise"].kind == "extracted core"
@@ -131,7 +132,7 @@ def test_garbled_value_fails(run):
 
 
 def test_worst_against_table_fails(run):
-    edit(run / "table.md", "| 67.19 | ps | ss | 47.25 | 67.19 | met |", "| 76.19 | ps | ss | 47.25 | 76.19 | met |")
+    edit(run / "table.md", "at most 80 | 67.19 |", "at most 80 | 76.19 |")
     with pytest.raises(datasheet.Missing, match="noise"):
         made(run)
 
