@@ -67,7 +67,7 @@ crossings:
 # doc/datasheet_results.rst and doc/plot_*.png from a sign-off run's spec folder
 SPEC ?= build/signoff/hesfir/spec
 datasheet:
-	python3 scripts/datasheet.py $(SPEC)
+	python3 scripts/datasheet.py $(SPEC) $(if $(RUN),--run "$(RUN)")
 
 # the controller through the stock OpenROAD flow, into build/flow: violations and slack at slow and fast
 flow:
