@@ -472,7 +472,10 @@ def plot_gains(data, corners, path):
     axis.axhline(0, color="0.5", lw=0.6)
     axis.set_xticks(range(len(data)), [f"{name}\n({(low + high) / 2:.2f})" for name, low, high, _ in data])
     axis.set_ylabel("gain error (%)")
-    axis.set_ylim(-5, 5)
+    # widen the axis rather than clip a gain outside the window
+    errors = [abs(values[corner] / ((low + high) / 2) - 1) * 100 for _, low, high, values in data for corner in corners]
+    reach = max(5.0, max(errors) + 1)
+    axis.set_ylim(-reach, reach)
     axis.legend(loc="upper right", ncol=len(corners))
     axis.set_title("Tap gains against the 4 % window (gain bench, extracted core)")
     save(pyplot, fig, path)
