@@ -54,9 +54,9 @@ class StepBench(Bench):
 
 
 def step_bench():
-    inputs = [0.0] * 5 + [10.0] * 4 + [30.0] + [10.0] * 4
-    return StepBench("step", inputs, list(range(4, 14)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
-                     zero_periods=[4], step_period=9, pedestal_period=8, frame_skew_ns=-1.0)
+    inputs = [0.0] * 6 + [10.0] * 4 + [30.0] + [10.0] * 4
+    return StepBench("step", inputs, list(range(4, 15)), "10 ns pedestal stepped to 30 ns for one sample, FRAME 1 ns early",
+                     zero_periods=[4, 5], step_period=10, pedestal_period=9, frame_skew_ns=-1.0)
 
 
 @dataclass
