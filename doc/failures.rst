@@ -162,6 +162,15 @@ MOS capacitor out of the model range
 Benches and tools
 -----------------
 
+Step bench one period shorter
+   To save CPU the step bench was cut to fifteen periods, with the zero-input width read in
+   period 4 alone and the pedestal's settled output in period 8. ``make convergence`` on that deck
+   held every judged figure within 6 ps of the tight settings, but the return figure read 27.1 ps at
+   tt and 16.1 ps at ss (step_return allows 20 ps), against 13.7 and 6.8 ps with the pedestal read
+   in period 9. Period 8 is the first full pedestal output and still carries some of the bias
+   settling after power-up, so the step bench keeps its sixteen periods. The dcgain and notchtr
+   benches read their zero-input width in period 4 alone, where it enters only a slope.
+
 Flow router held up by the die edge
    The first run of the stock OpenROAD flow on the controller used the default 1 um core margin
    and all eight threads. A met4 power strap landed at the core's right edge, beside the met3 pins
