@@ -88,13 +88,17 @@ quarter of a period, mostly through the fast inner edge of each buffer. Driving 
 inverted bridge keeps the output stage and drops that edge. It held within 2 ps at tt, but in the
 mismatch sequence at ss without mismatch it moved y5 and y6 by 7 ps (CPU 697 s against 873 s),
 because the buffer's first stage delays the plate controls against IN by a corner-dependent amount.
-Both drives were left as they are.
+So the corner benches keep buf_2, and the mismatch bench, which runs at tt alone, drives inv_2
+from inverting bridges (top level ``hesfir_mm``). A run of its deck without mismatch on the
+current circuit moved every output by at most 6 ps and the patterns by under 1 ps against buf_2,
+at 12 % less CPU on a loaded machine (912 against 1,041 s).
 
 Periods per bench
 -----------------
 
 Outputs count from period 4, because the zero-input width settles by about 0.17 ns over the
-first periods after power-up. Every whole-filter run also simulates the reset period.
+first periods after power-up. Every whole-filter run also simulates the reset period. The tout
+bench compares TOUT with the tap line in the same period, so it measures from period 1.
 
 .. list-table::
    :header-rows: 1
@@ -112,38 +116,66 @@ first periods after power-up. Every whole-filter run also simulates the reset pe
      - 3 corners
      - 48
    * - dcgain
-     - 12
+     - 10
      - 3 corners
-     - 36
+     - 30
    * - notchtr
-     - 21
+     - 16
      - tt
-     - 21
-   * - tout (controller as transistors)
-     - 11
+     - 16
+   * - tout
+     - 10
      - 3 corners
-     - 33
+     - 30
+   * - prodtest
+     - 14
+     - tt
+     - 14
    * - supply (controller as transistors)
      - 9
      - tt
      - 9
-   * - mm
+   * - mm (inv_2 drive)
      - 16, and the noise decks
      - 20 samples at tt
      - 320
+   * - model (whole-filter impulse)
+     - 10, and its block and noise decks
+     - 3 corners, and 3 more for its planted fault
+     - 60
    * - total
      -
      -
-     - 509
+     - 569
 
-The step bench on the extracted core takes 35 s of CPU a period at the CI's settings (``make
-convergence``, four runs sharing the machine). At that rate the whole-filter benches cost about
-17,800 CPU-seconds, and the noise decks that each mismatch sample also runs (113 s at tt) another
-2,300, before the block benches (``loop``, ``startup`` and ``noise``; signoff runs ``trcap``,
-``addblk``, ``toutblk`` and ``ctrl`` only where a row uses them, and none does) and the planted fault. This misses the 12,000-second budget. The mismatch
-bench alone needs about 13,500 s, because each of its 20 samples runs the whole filter for sixteen
-periods, which hold zero and then 40 ns long enough to show the pattern over the four slots at
-both levels.
+signoff runs each bench on its own and benches share no results, so the gain, step and dcgain
+rows cannot take their figures from one run of one sequence, although one sequence could serve
+all three. Each of the three runs its own shortest sequence instead.
+
+Attempts at the budget
+----------------------
+
+1. Pooled plates, the controller in Icarus and a least-squares gain sequence (earlier versions)
+   brought the whole CI from 74 minutes on 8 cores to 20,021 CPU-seconds.
+2. This version: the dcgain, notchtr and tout sequences are shorter (step was tried at fifteen
+   periods and put back, see :doc:`failures`, "Step bench one period shorter"), tout runs the
+   controller in Icarus now that the wrapper splits its outputs into ports of at most 32 bits
+   (it ran the controller's transistors before), the mismatch bench drives inv_2, and the noise
+   decks run on 50 points a decade, which gave the same estimate to four digits as 200 at tt and
+   ss (54.56 and 67.19 ps) in under half the CPU. Together these save about 3,500 CPU-seconds,
+   while the model, prodtest and flow benches add about 6,000.
+3. Looser transient settings. The step bench at reltol 2e-4 and a 1 ns cap took 23 % less CPU and
+   agreed at tt, but at ss its return figure read 15 ps above the tight settings' (16.0 against
+   1.1 ps, step_return allows 20 ps). reltol 4e-4 with a 2 ns cap moved absolute widths by 0.7
+   to 0.9 ns. A 1 ns cap alone and reltol 2e-4 alone differed from each other by up to 32 ps at ss.
+   The CI keeps reltol 1e-4 and a 0.5 ns cap.
+
+The budget cannot be met with these rows. The mismatch bench alone needs 20 samples of at least
+fifteen whole-filter periods (four to settle, four slots at zero, three to fill, four slots at
+40 ns), about 10,000 CPU-seconds at 31 s a period, before anything else runs. The one lever left
+that keeps accuracy is the settling after power-up, which costs four periods in every run. Its
+cause is the charge that the branch enables draw from VBC every period (:doc:`failures`, "Outputs
+counted too early"), which the linearity work on the enable edges addresses.
 
 Measured
 --------

@@ -78,6 +78,24 @@ drives the controller in Icarus with the plates and the adder emulated on the mo
 that the sequence yields the model's coefficients, flags a missing adder unit and a weak tap-2
 plate on the right tap and plate, and leaves no earlier input in the baseline.
 
+Every plate's coefficient from the four rounds of `make prodtest-corners` on this version (whole
+filter on the extracted core with the controller in Icarus, OUT widths), all within 4 % of
+nominal. Plate 0 is the first plate inside hesfir_tr, the others are pool plates.
+
+| Tap, plate | tt | ss | ff |
+|---|---|---|---|
+| b0, plate 0 | 0.2107 | 0.2127 | 0.2091 |
+| b1, plate 0 | 0.2795 | 0.2830 | 0.2754 |
+| b1, plate 1 | 0.2806 | 0.2839 | 0.2766 |
+| b2, plate 0 | 0.2792 | 0.2824 | 0.2743 |
+| b2, plate 1 | 0.2801 | 0.2833 | 0.2755 |
+| b2, plate 2 | 0.2802 | 0.2834 | 0.2755 |
+| b2, plate 3 | 0.2800 | 0.2833 | 0.2754 |
+| b3, plate 0 | 0.2081 | 0.2097 | 0.2048 |
+| b3, plate 1 | 0.2090 | 0.2104 | 0.2058 |
+| b3, plate 2 | 0.2089 | 0.2104 | 0.2057 |
+| b3, plate 3 | 0.2090 | 0.2104 | 0.2057 |
+
 ## Results
 
 Every row of the specification with its figures at tt, ss and ff. The figures come from the
