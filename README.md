@@ -221,8 +221,10 @@ runs the same script as the `flow` bench.
 | cells/ | hand-written SPICE, one block a file, and the top level |
 | rtl/ | the controller in SystemVerilog |
 | layout/ | the drawn core's klayout.db script |
+| model/ | the behavioural model (model/hesfir.py) |
+| flow/ | the stock OpenROAD flow's configuration, SDC and script for the controller |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
-| scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, and the convergence comparison |
-| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/), `make convergence` (convergence/), `make handover` (handover/) and `make crossings` (crossings/) |
-| tests/ | unit tests of the measurements and scripts, the controller's Icarus testbench |
-| doc/ | design review, design failures, CI time, transient convergence, crossings, the layout plot |
+| scripts/ | deck writer, the netlist writers that turn Yosys's netlist into SPICE and into the co-simulated view, the convergence comparison and the datasheet's tables and plots (scripts/datasheet.py, `make datasheet`) |
+| signoff/ | configuration, the locked limits' copies, the pending list, and the configurations of `make demo` (demo/), `make convergence` (convergence/), `make handover` (handover/), `make crossings` (crossings/) and `make prodtest-corners` (prodtest/) |
+| tests/ | unit tests of the measurements and scripts, the controller's Icarus and cocotb benches (ctrl/), planted faults (faults/) and our test inputs (cases/) |
+| doc/ | datasheet, design review, design failures, CI time, transient convergence, crossings, the plots |
