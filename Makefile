@@ -26,7 +26,8 @@ demo: all
 
 benches:
 	python3 scripts/make_benches.py
-	git diff --exit-code -- benches/ || { echo "committed decks differ from scripts/make_benches.py" >&2; exit 1; }
+	python3 benches/model_deck.py
+	git diff --exit-code -- benches/ || { echo "committed decks differ from scripts/make_benches.py or benches/model_deck.py" >&2; exit 1; }
 
 test: ctrl
 	python3 -m pytest -q tests/
