@@ -147,20 +147,19 @@ def main():
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text("\n".join(mm.SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+
+    def run(name):
+        text = mm.compose(DECKS[name].read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          os.environ["SIGNOFF_VDD"])
+        return mm.simulate(name, text, folder)
+
     try:
         if model_deck.DECK.read_text() != model_deck.deck():
             raise FailedRun(f"{model_deck.DECK.name} differs from what benches/model_deck.py writes")
-        logs = {}
-        for name, path in DECKS.items():
-            text = mm.compose(path.read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              os.environ["SIGNOFF_VDD"])
-            logs[name] = mm.simulate(name, text, folder)
-            if name == "blocks":
-                model, quality = fit(*read_blocks(logs[name]))
-            if name == "noise":
-                model = model.with_jitter(jitter_ns(logs[name]))
+        model, quality = fit(*read_blocks(run("blocks")))
+        model = model.with_jitter(jitter_ns(run("noise")))
         try:
-            widths = figures.read_widths(logs["impulse"])
+            widths = figures.read_widths(run("impulse"))
             agree = agreement(model, widths)
         except figures.MissingWidth as error:
             raise FailedRun(str(error)) from None
@@ -169,6 +168,7 @@ def main():
         return 1
 
     result = {"agree_ns": agree, "notch_db": model.notch_db(), "sndr_db": model.sndr_db()}
+    result |= {f"b{k}": b for k, b in enumerate(model.effective_coefficients())}
     result |= quality | parameters(model)
     predicted = model.widths(sequences.IMPULSE.inputs)
     for n in sequences.IMPULSE.outputs:
