@@ -93,24 +93,28 @@ def fit_taps(taps, inputs=model_deck.read_input, plates=model_deck.read_plate, r
     return z, a, c2, c3, float(np.sqrt(np.mean(np.square(residuals))))
 
 
-def fit_adder(taps, outs, reads=model_deck.READS):
-    """Intercept and branch gains of OUT = A - sum_k g_k w_k over the measured tap widths."""
+def fit_adder(taps, outs, reads=None):
+    """Intercept and branch gains of OUT = A - sum_k g_k w_k from the reference read and the one
+    read of each branch, and the largest error of that line over the other reads, where several
+    taps are short at once."""
+    reads = model_deck.adder_reads() if reads is None else reads
     basis = np.array([[1.0] + [-taps[k, n] for k in range(4)] for n in reads])
     ys = np.array([outs[n] for n in reads])
     if np.linalg.matrix_rank(basis) < 5:
-        raise FailedRun("the tap widths of the block run do not separate the adder's branches")
+        raise FailedRun("the block run does not give each adder branch a read of its own")
     solution, *_ = np.linalg.lstsq(basis, ys, rcond=None)
-    residual = ys - basis @ solution
-    return solution[0], list(solution[1:]), float(np.sqrt(np.mean(residual**2)))
+    others = [n for n in outs if n not in reads]
+    errors = [outs[n] - (solution[0] - sum(solution[k + 1] * taps[k, n] for k in range(4))) for n in others]
+    return solution[0], list(solution[1:]), max((abs(e) for e in errors), default=0.0)
 
 
 def fit(taps, outs):
     z, a, c2, c3, tap_rms = fit_taps(taps)
-    intercept, g, adder_rms = fit_adder(taps, outs)
+    intercept, g, adder_error = fit_adder(taps, outs)
     offset = intercept - sum(g[k] * z[k][0] for k in range(4))
     model = Model(z=tuple(map(tuple, z)), a=tuple(map(tuple, a)), c2=tuple(c2), c3=tuple(c3), g=tuple(g),
                   offset=offset)
-    return model, {"tap_fit_rms_ps": 1000 * tap_rms, "adder_fit_rms_ps": 1000 * adder_rms}
+    return model, {"tap_fit_rms_ps": 1000 * tap_rms, "adder_multi_error_ps": 1000 * adder_error}
 
 
 def jitter_ns(noise_log):

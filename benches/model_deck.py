@@ -16,18 +16,22 @@ IN_DELAY_NS = 5.0
 # the period of the capture, and the pools read each plate in the period after. The widths settle
 # from the operating point over the first periods (tap 0 at zero input read 36.00 ns in period 1
 # and 35.43 ns in period 5 at tt), so periods 0 to 3 hold zero and only the reads of periods 4 to
-# 9 are fitted, which also puts them where the whole-filter benches count their outputs. Over those
-# reads tap 0 sweeps the input range for the gain polynomial, each plate of tap 1 takes three
-# widths, and in taps 2 and 3 every plate is read at zero once and the first plate and plate 3 at
-# 40 ns too. The columns are far from collinear, so each adder branch gets its own fit.
+# 11 are fitted, which also puts them where the whole-filter benches count their outputs.
+#
+# The adder is measured as in the filter's impulse response: one read with every tap at zero input
+# (period 7) and one for each branch with only its tap at 30 ns (periods 6, 8, 5 and 9 for taps 0
+# to 3). Its plate ends lower the more the taps integrate, so reads with several short taps would
+# give other gains. Those reads (periods 4, 10 and 11) serve the taps: with the others, tap 0 and
+# plate 1 of tap 1 sweep the input range for the gain polynomials, and every plate of taps 2 and 3
+# is read at zero and at a width.
 INPUTS = (
-    (0, 0, 0, 0, 0, 25, 40, 10, 30, 5),
-    (0, 0, 0, 10, 40, 30, 0, 0, 20, 0),
-    (0, 0, 0, 0, 40, 0, 0, 40, 0, 0),
-    (0, 0, 0, 40, 0, 0, 0, 0, 40, 0),
+    (0, 0, 0, 0, 40, 0, 30, 0, 0, 0, 10, 20),
+    (0, 0, 0, 20, 0, 0, 0, 30, 0, 40, 40, 0),
+    (0, 0, 0, 40, 30, 0, 0, 0, 0, 20, 10, 0),
+    (0, 0, 0, 40, 0, 0, 0, 0, 30, 10, 25, 0),
 )
 CAPTURES = len(INPUTS[0])
-READS = list(range(4, 10))
+READS = list(range(4, 12))
 
 
 def start_ns(period):
@@ -46,6 +50,11 @@ def read_plate(k, period):
 def read_input(k, period):
     captured = capture_period(k, period)
     return float(INPUTS[k][captured]) if 0 <= captured < CAPTURES else 0.0
+
+
+def adder_reads():
+    """Reads with at most one tap away from zero input, the ones that the adder is fitted on."""
+    return [n for n in READS if sum(read_input(k, n) > 0 for k in range(4)) <= 1]
 
 
 def gain_class(k, plate):

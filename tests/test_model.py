@@ -156,7 +156,7 @@ def test_fit_recovers_a_known_model():
             assert fitted.a[k][p] == pytest.approx(known.a[k][p], abs=1e-7)
     assert fitted.offset == pytest.approx(known.offset, abs=1e-6)
     assert quality["tap_fit_rms_ps"] < 1e-3
-    assert quality["adder_fit_rms_ps"] < 1e-3
+    assert quality["adder_multi_error_ps"] < 1e-3
 
 
 def test_fit_sees_a_heavy_adder_branch():
@@ -205,6 +205,26 @@ def test_a_garbled_block_width_fails():
 
 def test_committed_deck_is_the_generators():
     assert deck.DECK.read_text() == deck.deck()
+
+
+def test_adder_reads_are_a_reference_and_one_a_branch():
+    reads = deck.adder_reads()
+    moved = sorted(tuple(k for k in range(4) if deck.read_input(k, n) > 0) for n in reads)
+    assert moved == [(), (0,), (1,), (2,), (3,)]
+
+
+def test_adder_gains_come_from_the_single_reads():
+    # an adder whose output also falls with the square of the total shortening: the single reads
+    # set the gains, and the reads with several short taps show the bend
+    known = known_model()
+    taps, outs = bench.read_blocks(block_log(known))
+    for n in outs:
+        shortening = sum(known.g[k] * (known.z[k][deck.read_plate(k, n)] - taps[k, n]) for k in range(4))
+        if n not in deck.adder_reads():
+            outs[n] -= 0.001 * shortening**2
+    fitted, quality = bench.fit(taps, outs)
+    assert fitted.g == pytest.approx(known.g, abs=1e-6)
+    assert quality["adder_multi_error_ps"] > 100
 
 
 def test_every_plate_is_read_in_the_fitted_periods():
