@@ -20,10 +20,10 @@ IN_DELAY_NS = 5.0
 #
 # The adder is measured as in the filter's impulse response: one read with every tap at zero input
 # (period 7) and one for each branch with only its tap at 30 ns (periods 6, 8, 5 and 9 for taps 0
-# to 3). Its plate ends lower the more the taps integrate, so reads with several short taps would
-# give other gains. Those reads (periods 4, 10 and 11) serve the taps: with the others, tap 0 and
-# plate 1 of tap 1 sweep the input range for the gain polynomials, and every plate of taps 2 and 3
-# is read at zero and at a width.
+# to 3). The adder is not linear over its whole range: the line through those reads misses the
+# reads with several short taps by 0.22 ns at tt and 0.59 ns at ff, so these (periods 4, 10 and
+# 11) serve only the taps. With the others, tap 0 and plate 1 of tap 1 sweep the input range for
+# the gain polynomials, and every plate of taps 2 and 3 is read at zero and at a width.
 INPUTS = (
     (0, 0, 0, 0, 40, 0, 30, 0, 0, 0, 10, 20),
     (0, 0, 0, 20, 0, 0, 0, 30, 0, 40, 40, 0),
@@ -139,6 +139,9 @@ def deck():
         "",
         ".param vdd=1.8",
         ".param edge=0.2n",
+        "* The CI's settings. Here they place the adder's trip less well than in the whole filter: at tt",
+        "* the output with every tap at zero input read 15.70 ns, and 15.92 ns at reltol 2.5e-5 and a",
+        "* 0.125 ns step cap, against 15.93 ns in the whole filter.",
         ".option klu reltol=1e-4",
         "",
         "vdd vdd 0 {vdd}",
