@@ -162,6 +162,21 @@ MOS capacitor out of the model range
 Benches and tools
 -----------------
 
+Model agreement
+   The model bench's block deck carries every cell on VBN, VBC and VCTL, so that the bias is
+   loaded as in the filter. Its first version read the taps from period 1, where their zero-input
+   widths still fell by 0.57 to 0.84 ns up to period 5 (tt), so only reads from period 4 on are
+   fitted. A second version fitted the adder on six reads with two or three taps short at once,
+   which gave g1 = 0.676 at ss and left the impulse 0.47 ns off. The adder is now fitted on one
+   all-zero read and one read a branch with only that tap at 30 ns, as the impulse drives it, and
+   ss agreed within 0.167 ns. At tt and ff agree_ns read 0.300 and 0.367 ns (``signoff sim``,
+   extracted core). Two causes were found. At the CI's transient settings the block deck places the
+   adder's trip early: its all-zero output read 15.70 ns against 15.92 ns at reltol 2.5e-5 and a
+   0.125 ns cap and 15.93 ns in the whole filter (tt), while its tap widths agreed with the whole
+   filter within 36 ps. And the adder is not linear over its range: the line through single-tap
+   reads misses reads with several taps by 0.22 ns at tt and 0.59 ns at ff. Neither is mended yet,
+   and the row stays on the pending list.
+
 Step bench one period shorter
    To save CPU the step bench was cut to fifteen periods, with the zero-input width read in
    period 4 alone and the pedestal's settled output in period 8. ``make convergence`` on that deck

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model.hesfir import POOL, Model, nominal, uniform  # noqa: E402
 
 # the bench script shares its name with the model package, so it is loaded under another one
-_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model_bench.py")
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 deck = bench.model_deck
@@ -233,7 +233,7 @@ def test_every_plate_is_read_in_the_fitted_periods():
 
 
 def test_the_script_fails_outside_a_run():
-    done = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], env={"PATH": "/usr/bin:/bin"},
+    done = subprocess.run([sys.executable, str(ROOT / "benches/model_bench.py")], env={"PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True)
     assert done.returncode != 0
 

@@ -23,7 +23,7 @@ cell = ["hesfir_tr", "hesfir_add"]
 
 [[bench]]
 name = "model"
-command = "python3 benches/model.py"
+command = "python3 benches/model_bench.py"
 cell = ["hesfir_tr", "hesfir_add"]
 
 [[spec]]

@@ -11,8 +11,6 @@ import numpy as np
 from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
-# The model package is imported before anything puts benches/ first on the path, where this
-# script's own name would hide it.
 sys.path.insert(0, str(ROOT))
 from model.hesfir import POOL, Model  # noqa: E402
 
