@@ -173,11 +173,11 @@ def deck():
         lines += input_pulses(k)
     lines += [
         "",
-        "* edges buffered as in the core",
-        "xbufin0 in0 0 0 vdd vdd in0_b sky130_fd_sc_hd__buf_4",
-        "xbufin1 in1 0 0 vdd vdd in1_b sky130_fd_sc_hd__buf_4",
-        "xbufin2 in2 0 0 vdd vdd in2_b sky130_fd_sc_hd__buf_4",
-        "xbufin3 in3 0 0 vdd vdd in3_b sky130_fd_sc_hd__buf_4",
+        "* input gates and readout buffers as in the core",
+        "xgatein0 in0 vdd 0 0 vdd vdd in0_b sky130_fd_sc_hd__and2_4",
+        "xgatein1 in1 vdd 0 0 vdd vdd in1_b sky130_fd_sc_hd__and2_4",
+        "xgatein2 in2 vdd 0 0 vdd vdd in2_b sky130_fd_sc_hd__and2_4",
+        "xgatein3 in3 vdd 0 0 vdd vdd in3_b sky130_fd_sc_hd__and2_4",
         "xbufrd rd_c 0 0 vdd vdd rd sky130_fd_sc_hd__buf_4",
         "xbufard add_rd_c 0 0 vdd vdd add_rd sky130_fd_sc_hd__buf_4",
         "",
