@@ -40,7 +40,9 @@ First review
        fail its row.
      - medium
      - The model fault is two extra units in the adder's T1 branch (b1 = 0.36).
-     - Not built yet: the model and its fault are on the pending list.
+     - The [[fault]] ``adder_t1_two_extra_units`` under ``signoff run``, which must fail
+       ``model_notch`` because the model bench fits each adder branch's gain from its block run;
+       ``tests/test_model.py`` checks that a heavy adder branch shows in the fit.
    * - 4
      - Crossings paired passives with their own transistor corner only, and the noise and output
        window missed the worst passives.
