@@ -74,8 +74,8 @@ set num_threads=1
 * both sides of a window of length t). Above 4.25/t the sine squared takes its mean of 1/2,
 * because the log grid cannot follow its ripple.
 define weight(f, t) (f lt 4.25/t)*(sin(pi*f*t)/(pi*f))^2 + (f ge 4.25/t)*0.5/(pi*f)^2
-* integral on the 50-a-decade grid, trapezoids in log f
-define logint(y, f) 2.302585093/50*(mean(y*f)*length(f) - (y[0]*f[0] + y[length(f)-1]*f[length(f)-1])/2)
+* integral on the 20-a-decade grid, trapezoids in log f
+define logint(y, f) 2.302585093/20*(mean(y*f)*length(f) - (y[0]*f[0] + y[length(f)-1]*f[length(f)-1])/2)
 
 * branch currents and plate capacitances
 op
@@ -108,26 +108,26 @@ print itr_read itr_cap3 itr_cap4 iadd_read iadd_in ctr cadd
 print ttr3 ttr4 tadd
 
 * tap register branches
-noise v(trr_i) vtrr dec 50 1 100g
+noise v(trr_i) vtrr dec 20 1 100g
 setplot previous
 let q2tr_read3 = logint(onoise_spectrum^2*weight(frequency, ttr3), frequency)
 let q2tr_read4 = logint(onoise_spectrum^2*weight(frequency, ttr4), frequency)
 print q2tr_read3 q2tr_read4
-noise v(trc_i) vtrc dec 50 1 100g
+noise v(trc_i) vtrc dec 20 1 100g
 setplot previous
 let q2tr_cap3 = logint(onoise_spectrum^2*weight(frequency, 40n), frequency)
 print q2tr_cap3
-noise v(trw_i) vtrw dec 50 1 100g
+noise v(trw_i) vtrw dec 20 1 100g
 setplot previous
 let q2tr_cap4 = logint(onoise_spectrum^2*weight(frequency, 40n), frequency)
 print q2tr_cap4
 
 * adder branches
-noise v(adr_i) vadr dec 50 1 100g
+noise v(adr_i) vadr dec 20 1 100g
 setplot previous
 let q2add_read = logint(onoise_spectrum^2*weight(frequency, tadd), frequency)
 print q2add_read
-noise v(adi_i) vadi dec 50 1 100g
+noise v(adi_i) vadi dec 20 1 100g
 setplot previous
 let q2add_in3 = logint(onoise_spectrum^2*weight(frequency, ttr3), frequency)
 let q2add_in4 = logint(onoise_spectrum^2*weight(frequency, ttr4), frequency)
@@ -137,14 +137,14 @@ print q2add_in3 q2add_in4
 * Output noise is integrated from 1 Hz and divided by the gain squared at 1 Hz. There is no
 * auto-zero, so flicker noise down to 1 Hz moves the trip in full. The first pair of runs
 * includes the replica loop's noise on VCTL, the second has it shorted.
-noise v(xtrc.o1) vtrc dec 50 1 100g
+noise v(xtrc.o1) vtrc dec 20 1 100g
 setplot previous
 set tr_all = $curplot
-noise v(xadi.o1) vadi dec 50 1 100g
+noise v(xadi.o1) vadi dec 20 1 100g
 setplot previous
 set add_all = $curplot
 alter cquiet = 1
-noise v(xtrc.o1) vtrc dec 50 1 100g
+noise v(xtrc.o1) vtrc dec 20 1 100g
 setplot previous
 let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
 let v2tr_cmp = logint(onoise_spectrum^2, frequency)*gain2
@@ -158,7 +158,7 @@ let v2tr_vctl = logint(vctl2, frequency)
 let lag = 50n + tadd - (ttr3 + ttr4)/2
 let v2vctl_lag = logint(vctl2*cos(2*pi*frequency*lag)*(frequency lt 4.25/lag), frequency)
 print v2tr_cmp v2tr_vctl v2vctl_lag
-noise v(xadi.o1) vadi dec 50 1 100g
+noise v(xadi.o1) vadi dec 20 1 100g
 setplot previous
 let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
 let v2add_cmp = logint(onoise_spectrum^2, frequency)*gain2

@@ -161,14 +161,18 @@ Attempts at the budget
    periods and put back, see :doc:`failures`, "Step bench one period shorter"), tout runs the
    controller in Icarus now that the wrapper splits its outputs into ports of at most 32 bits
    (it ran the controller's transistors before), the mismatch bench drives inv_2, and the noise
-   decks run on 50 points a decade, which gave the same estimate to four digits as 200 at tt and
-   ss (54.56 and 67.19 ps) in under half the CPU. Together these save about 3,500 CPU-seconds,
-   while the model, prodtest and flow benches add about 6,000.
+   decks run on 20 points a decade, which gave the same estimate to four digits as 200 and 50 a
+   decade (54.56, 67.19 and 47.25 ps at tt, ss and ff) in about a fifth of the CPU of 200 a decade
+   (21 s a run against 54 s at 50 a decade). Together these save about 4,000 CPU-seconds, while the
+   model, prodtest and flow benches add about 6,000.
 3. Looser transient settings. The step bench at reltol 2e-4 and a 1 ns cap took 23 % less CPU and
    agreed at tt, but at ss its return figure read 15 ps above the tight settings' (16.0 against
    1.1 ps, step_return allows 20 ps). reltol 4e-4 with a 2 ns cap moved absolute widths by 0.7
    to 0.9 ns. A 1 ns cap alone and reltol 2e-4 alone differed from each other by up to 32 ps at ss.
    The CI keeps reltol 1e-4 and a 0.5 ns cap.
+4. Device bypass (ngspice's ``bypass=1``). It saved about a quarter of a period's CPU, but the step
+   bench's return figure read 166 ps at tt and 77 ps at ss against 14 and 7 ps without it, so it
+   was not kept (see :doc:`failures`, "Device bypass in the transient settings").
 
 The budget cannot be met with these rows. The mismatch bench alone needs 20 samples of at least
 fifteen whole-filter periods (four to settle, four slots at zero, three to fill, four slots at

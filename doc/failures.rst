@@ -177,6 +177,17 @@ Model agreement
    reads misses reads with several taps by 0.22 ns at tt and 0.59 ns at ff. Neither is mended yet,
    and the row stays on the pending list.
 
+Device bypass in the transient settings
+   ngspice's ``bypass=1`` option skips a device's evaluation while its terminal voltages move by
+   less than the tolerances. On the gain deck cut to five periods (tt, schematic run folder) it
+   took 122 s of CPU against 161 s for the same deck run beside it, with the zero-input width 12 ps
+   longer. Through ``make convergence`` at the CI's settings with bypass, though, the step bench read
+   return_ps at 166 ps at tt and 76.6 ps at ss, against 13.7 and 6.8 ps without it (step_return
+   allows 20 ps), and y3_ns moved from 13.96 to 14.18 ns at tt. The model's block deck moved its
+   fitted b2 at ss from 0.2797 to 0.2640 and its notch from 53.8 to 37.6 dB. The cause was not
+   traced; a likely reading is that a bypassed branch keeps a current that no longer follows the
+   slowly falling plate. Not kept: the CI's settings stay at reltol 1e-4 and a 0.5 ns cap.
+
 Step bench one period shorter
    To save CPU the step bench was cut to fifteen periods, with the zero-input width read in
    period 4 alone and the pedestal's settled output in period 8. ``make convergence`` on that deck
