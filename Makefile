@@ -33,7 +33,7 @@ test: ctrl
 	python3 -m pytest -q tests/
 	python3 tests/ctrl/ctrlsim.py
 
-# the step bench at the CI's transient settings and four times tighter, tt and ss, into doc/convergence.rst
+# the step bench and the model bench's block deck at their settings and four times tighter, tt and ss, into doc/convergence.rst
 convergence: all
 	python3 scripts/convergence.py
 

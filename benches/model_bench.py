@@ -22,7 +22,7 @@ import noise_sum  # noqa: E402
 import sequences  # noqa: E402
 
 FailedRun = mm.FailedRun
-DECKS = {"blocks": model_deck.DECK, "noise": ROOT / "benches/noise.sp", "impulse": ROOT / "benches/impulse.sp"}
+DECKS = {"noise": ROOT / "benches/noise.sp", "impulse": ROOT / "benches/impulse.sp"}
 MEASURE = re.compile(r"(?m)^\s*(t[0-3]_\d+|y_\d+)\s*=\s*(\S+)")
 UNITS = (3, 4, 4, 3)
 LONGEST_NS = 100.0
@@ -141,7 +141,17 @@ def parameters(model):
     return out
 
 
-def main():
+def main(argv=None):
+    """model_bench.py [--blocks check]: the block deck at the model's settings, or at the tighter ones
+    that make convergence compares them with."""
+    argv = sys.argv[1:] if argv is None else argv
+    setting = "model"
+    if argv:
+        if len(argv) != 2 or argv[0] != "--blocks" or argv[1] not in model_deck.SETTINGS:
+            print(f"usage: model_bench.py [--blocks {'|'.join(model_deck.SETTINGS)}]", file=sys.stderr)
+            return 2
+        setting = argv[1]
+    decks = DECKS | {"blocks": model_deck.DECKS[setting]}
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
@@ -151,13 +161,13 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(mm.SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
 
     def run(name):
-        text = mm.compose(DECKS[name].read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        text = mm.compose(decks[name].read_text(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                           os.environ["SIGNOFF_VDD"])
         return mm.simulate(name, text, folder)
 
     try:
-        if model_deck.DECK.read_text() != model_deck.deck():
-            raise FailedRun(f"{model_deck.DECK.name} differs from what benches/model_deck.py writes")
+        if decks["blocks"].read_text() != model_deck.deck(setting):
+            raise FailedRun(f"{decks['blocks'].name} differs from what benches/model_deck.py writes")
         model, quality = fit(*read_blocks(run("blocks")))
         model = model.with_jitter(jitter_ns(run("noise")))
         try:

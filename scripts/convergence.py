@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Runs the step bench at the CI's transient settings and at settings four times tighter, at tt and ss,
-and writes doc/convergence.rst: every judged figure must agree within 20 ps, every absolute width within 0.2 ns."""
+"""Runs the step bench at the CI's transient settings and at settings four times tighter, and the model
+bench with its block deck at the model's settings and four times tighter, at tt and ss, and writes
+doc/convergence.rst: every judged figure must agree within 20 ps, every absolute width within 0.2 ns."""
 
 import re
 import subprocess
@@ -13,11 +14,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import sequences  # noqa: E402
 from make_benches import SETTINGS  # noqa: E402
+import model_deck  # noqa: E402
 
 CONFIG = "signoff/convergence/hesfir_convergence.toml"
 CORNERS = ("tt", "ss")
 DECKS = {"ci": "step", "tight": "step_tight"}
-WORKERS = 4
+MODEL_DECKS = {"model": "model", "check": "model_check"}
+WORKERS = 8
 JUDGED_PS = 20.0
 ABSOLUTE_NS = 0.2
 FIGURE = re.compile(r"^([A-Za-z]\w*)=(\S+)$")
@@ -67,6 +70,31 @@ def compare(ci, tight):
     return rows
 
 
+def compare_model(model, check, bench=sequences.IMPULSE):
+    """Rows as compare() gives them, for the model bench run with its block deck at the model's settings
+    and at the check settings: the model's impulse widths less its zero-input width and agree_ns are
+    judged, the model's absolute widths held within the absolute bound."""
+    names = [f"y{n}_model_ns" for n in bench.outputs]
+    zero = f"y{bench.zero_period}_model_ns"
+    missing = [name for name in names + ["agree_ns"] if name not in model or name not in check]
+    if missing:
+        raise Unconverged(f"not printed by both model runs: {', '.join(missing)}")
+    rows = []
+    for name in names:
+        if name == zero:
+            continue
+        first, second = model[name] - model[zero], check[name] - check[zero]
+        difference = (first - second) * 1000.0
+        rows.append((f"{name} less {zero}", first, second, difference, JUDGED_PS, "ps", abs(difference) <= JUDGED_PS))
+    difference = (model["agree_ns"] - check["agree_ns"]) * 1000.0
+    rows.append(("agree_ns", model["agree_ns"], check["agree_ns"], difference, JUDGED_PS, "ps",
+                 abs(difference) <= JUDGED_PS))
+    for name in names:
+        difference = model[name] - check[name]
+        rows.append((name, model[name], check[name], difference, ABSOLUTE_NS, "ns", abs(difference) <= ABSOLUTE_NS))
+    return rows
+
+
 def simulate(bench, corner):
     """Printed figures and CPU seconds of one signoff sim run; a failed run is refused."""
     run = subprocess.run(["bash", "-c", 'TIMEFORMAT="cpu %U %S"; time signoff sim "$0" "$1" --corner "$2"',
@@ -90,7 +118,18 @@ def table(header, rows, widths=None):
     return lines
 
 
-def report(results, periods):
+def rows_table(rows, header):
+    body, verdict = [], True
+    for name, first, second, difference, bound, unit, held in rows:
+        digits = 1 if unit == "ps" else 3
+        body.append((name, f"{first:.{digits + 1}f}" if name.endswith("_ps") else f"{first:.3f}",
+                     f"{second:.{digits + 1}f}" if name.endswith("_ps") else f"{second:.3f}",
+                     f"{difference:+.{digits}f} {unit}", f"{bound} {unit}", "held" if held else "MISSED"))
+        verdict &= held
+    return table(header + ("Difference", "Bound", "Verdict"), body) + [""], verdict
+
+
+def report(results, periods, model_results=None):
     lines = ["Transient convergence",
              "=====================",
              "",
@@ -106,33 +145,44 @@ def report(results, periods):
         lines += [corner, "-" * len(corner), ""]
         lines += [f"CPU per period: {cpu['ci'] / periods:.1f} s at the CI's settings, "
                   f"{cpu['tight'] / periods:.1f} s at the tight ones ({periods} periods with reset).", ""]
-        body = []
-        for name, ci, tight, difference, bound, unit, held in rows:
-            digits = 1 if unit == "ps" else 3
-            body.append((name, f"{ci:.{digits + 1}f}" if name.endswith("_ps") else f"{ci:.3f}",
-                         f"{tight:.{digits + 1}f}" if name.endswith("_ps") else f"{tight:.3f}",
-                         f"{difference:+.{digits}f} {unit}", f"{bound} {unit}", "held" if held else "MISSED"))
+        text, held = rows_table(rows, ("Figure", "CI", "Tight"))
+        lines += text
+        verdict &= held
+    if model_results:
+        title = "Model block deck"
+        lines += [title, "-" * len(title), "",
+                  "The ``model`` bench (benches/model_bench.py) fits the model to its block deck and compares it with",
+                  "one whole-filter impulse, which runs at the CI's settings in both runs. The block deck runs at the",
+                  f"model's settings ({model_deck.SETTINGS['model']['about']}) and at settings four times tighter",
+                  f"({model_deck.SETTINGS['check']['about']}, ``--blocks check``). Judged are the model's impulse",
+                  "widths less its zero-input width, and agree_ns.", ""]
+        for corner, (rows, cpu) in model_results.items():
+            lines += [f"At {corner}: CPU {cpu['model']:.0f} s for the whole bench at the model's settings, "
+                      f"{cpu['check']:.0f} s at the tighter ones.", ""]
+            text, held = rows_table(rows, ("Figure", "Model", "Check"))
+            lines += text
             verdict &= held
-        lines += table(("Figure", "CI", "Tight", "Difference", "Bound", "Verdict"), body) + [""]
     lines += [f"Overall: {'every figure held' if verdict else 'some figures MISSED'}.", ""]
     return "\n".join(lines), verdict
 
 
 def main():
     periods = sequences.STEP.periods + 1
-    runs = {(corner, setting): f"{bench}_{corner}" for corner in CORNERS for setting, bench in DECKS.items()}
+    runs = {(corner, setting): f"{bench}_{corner}" for corner in CORNERS
+            for setting, bench in (DECKS | MODEL_DECKS).items()}
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(simulate, bench, key[0]) for key, bench in runs.items()}
-    results = {}
+    results, model_results = {}, {}
     try:
         for corner in CORNERS:
-            printed, cpu = {}, {}
-            for setting in DECKS:
-                printed[setting], cpu[setting] = futures[corner, setting].result()
-            results[corner] = (compare(printed["ci"], printed["tight"]), cpu)
+            for decks, found, judge in ((DECKS, results, compare), (MODEL_DECKS, model_results, compare_model)):
+                printed, cpu = {}, {}
+                for setting in decks:
+                    printed[setting], cpu[setting] = futures[corner, setting].result()
+                found[corner] = (judge(*printed.values()), cpu)
     except Unconverged as error:
         raise SystemExit(f"convergence: {error}") from None
-    text, verdict = report(results, periods)
+    text, verdict = report(results, periods, model_results)
     (ROOT / "doc" / "convergence.rst").write_text(text)
     print(text)
     return 0 if verdict else 1

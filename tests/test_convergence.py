@@ -59,3 +59,48 @@ def test_garbled_or_absent_line_fails():
         convergence.figures(printed().replace("y5=", "y5 "), "step", "tt")
     with pytest.raises(convergence.Unconverged):
         convergence.figures(printed(), "step", "ss")
+
+
+MODEL = {"y4_model_ns": 22.25, "y5_model_ns": 24.35, "y6_model_ns": 24.30, "y7_model_ns": 22.20,
+         "y8_model_ns": 15.95, "agree_ns": 0.10}
+
+
+def model_rows(first, second):
+    return {row[0]: row for row in convergence.compare_model(MODEL | first, MODEL | second)}
+
+
+def test_model_runs_agree():
+    rows = model_rows({}, {})
+    assert all(row[-1] for row in rows.values())
+    # four responses less the zero-input width, agree_ns and five absolute widths
+    assert len(rows) == 10
+
+
+def test_model_response_is_judged_against_the_zero_input_width():
+    # a shift common to every width leaves the responses alone but shows in the absolute widths
+    shifted = {name: value + 0.15 for name, value in MODEL.items() if name.endswith("_model_ns")}
+    rows = model_rows(shifted, {})
+    assert rows["y5_model_ns less y8_model_ns"][3] == pytest.approx(0.0, abs=1e-6)
+    assert rows["y5_model_ns"][3] == pytest.approx(0.15)
+    assert rows["y5_model_ns"][-1]
+    assert not model_rows({name: value + 0.25 for name, value in shifted.items()}, {})["y4_model_ns"][-1]
+
+
+def test_model_response_bound_in_both_orders():
+    for first, second in (({"y6_model_ns": 24.33}, {}), ({}, {"y6_model_ns": 24.33})):
+        row = model_rows(first, second)["y6_model_ns less y8_model_ns"]
+        assert abs(row[3]) == pytest.approx(30.0)
+        assert not row[-1]
+    assert model_rows({"y6_model_ns": 24.31}, {})["y6_model_ns less y8_model_ns"][-1]
+    # agree_ns is in ns and judged in ps
+    row = model_rows({"agree_ns": 0.125}, {})["agree_ns"]
+    assert row[3] == pytest.approx(25.0)
+    assert not row[-1]
+
+
+def test_model_missing_figure_fails():
+    without = {name: value for name, value in MODEL.items() if name != "y7_model_ns"}
+    with pytest.raises(convergence.Unconverged):
+        convergence.compare_model(without, MODEL)
+    with pytest.raises(convergence.Unconverged):
+        convergence.compare_model(MODEL, {name: value for name, value in MODEL.items() if name != "agree_ns"})

@@ -246,3 +246,14 @@ def test_jitter_is_the_noise_estimate():
     assert bench.jitter_ns(text) == pytest.approx(expected / 1000)
     with pytest.raises(bench.FailedRun):
         bench.jitter_ns(test_noise_sum.log_text(test_noise_sum.figures(), skip=("v2add_cmp",)))
+
+
+def test_block_deck_settings_are_chosen_by_name_only(capsys):
+    for argv in (["--blocks"], ["--blocks", "nokit"], ["--deck", "check"], ["--blocks", "check", "extra"]):
+        assert bench.main(argv) == 2
+    # the check deck is the model deck with four times tighter settings and nothing else changed
+    model, check = deck.deck("model"), deck.deck("check")
+    assert "reltol=2.5e-5" in model and "0.125n" in model.split(".tran")[1].split("\n")[0]
+    assert "reltol=6.25e-6" in check and "0.03125n" in check.split(".tran")[1].split("\n")[0]
+    differing = [pair for pair in zip(model.splitlines(), check.splitlines()) if pair[0] != pair[1]]
+    assert len(differing) == 4 and len(model.splitlines()) == len(check.splitlines())
