@@ -140,7 +140,7 @@ bench compares TOUT with the tap line in the same period, so it measures from pe
      - 20 samples at tt
      - 320
    * - model (whole-filter impulse)
-     - 10, and its block and noise decks
+     - 10, and its block deck (at reltol 2.5e-5 and a 0.125 ns cap) and noise decks
      - 3 corners, and 3 more for its planted fault
      - 60
    * - total

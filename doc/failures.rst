@@ -174,8 +174,26 @@ Model agreement
    adder's trip early: its all-zero output read 15.70 ns against 15.92 ns at reltol 2.5e-5 and a
    0.125 ns cap and 15.93 ns in the whole filter (tt), while its tap widths agreed with the whole
    filter within 36 ps. And the adder is not linear over its range: the line through single-tap
-   reads misses reads with several taps by 0.22 ns at tt and 0.59 ns at ff. Neither is mended yet,
-   and the row stays on the pending list.
+   reads misses reads with several taps by 0.22 ns at tt and 0.59 ns at ff. Neither was mended then.
+
+   With the taps' inputs through and2_4, as in the core, agree_ns read 0.269, 0.245 and 0.379 ns at
+   tt, ss and ff (``signoff sim``, extracted core). At ff the model's taps 0 and 1 came out 5 %
+   below the whole filter's (y4 16.74 against 17.11 ns), while its zero-input width agreed within
+   17 ps. The block deck at reltol 2.5e-5 and a 0.125 ns cap, with the whole-filter impulse left at
+   the CI's settings, gave 0.099, 0.087 and 0.102 ns at tt, ss and ff (``signoff sim`` of the same
+   bench, extracted core), in 1,628 s of user time over the three corners against 1,524 s for the
+   three runs at the CI's settings (both on a loaded machine). So the block deck, which has none of the controller's edges, runs at those settings, and
+   ``make convergence`` compares it with settings four times tighter. The adder's nonlinearity
+   over several short taps is still in the model (adder_multi_error_ps), and the impulse drives one
+   tap at a time, so agree_ns does not see it.
+
+Co-simulation on a path with capitals
+   The mismatch bench, run from a clone at /work/mmA, printed no output widths: ngspice warned
+   "mismatched XSPICE/co-simulator input counts: 7/0" and OUT never rose. strace showed Icarus
+   opening /work/mma/build/ctrl/hesfir_ctrl_cosim.vvp, so ngspice lowercases the path in d_cosim's
+   sim_args, and the controller's ports came up empty. The same vvp under a lowercase path ran. The
+   co-simulation view's writer (scripts/cosim_netlist.py) now stops the build when the path of the
+   model has capitals.
 
 Device bypass in the transient settings
    ngspice's ``bypass=1`` option skips a device's evaluation while its terminal voltages move by

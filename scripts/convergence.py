@@ -25,6 +25,7 @@ JUDGED_PS = 20.0
 ABSOLUTE_NS = 0.2
 FIGURE = re.compile(r"^([A-Za-z]\w*)=(\S+)$")
 WIDTH = re.compile(r"^y\d+$")
+LOGGED = re.compile(r"^([A-Za-z]\w*) = (\S+)$")
 
 
 class Unconverged(Exception):
@@ -45,6 +46,23 @@ def figures(text, bench, corner):
             found[match[1]] = float(match[2])
         except ValueError:
             raise Unconverged(f"{item} of {bench} at {corner} is not a number") from None
+    return found
+
+
+def logged_figures(text, source):
+    """{name: value} from the 'name = value' lines of a command bench's log. signoff sim's summary
+    line shortens a long list ('and 25 more'), so the model bench's figures are read from its log."""
+    found = {}
+    for line in text.splitlines():
+        match = LOGGED.match(line.strip())
+        if not match:
+            continue
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise Unconverged(f"{line.strip()} in {source} is not a number") from None
+    if not found:
+        raise Unconverged(f"no figures in {source}")
     return found
 
 
@@ -104,7 +122,14 @@ def simulate(bench, corner):
     times = re.findall(r"(?m)^cpu (\S+) (\S+)$", run.stderr)
     if len(times) != 1:
         raise Unconverged(f"no CPU time for {bench} at {corner}")
-    return figures(run.stdout, bench, corner), sum(float(value) for value in times[0])
+    cpu = sum(float(value) for value in times[0])
+    log = ROOT / "build/signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec" / bench / corner / "command.log"
+    if bench.startswith(tuple(MODEL_DECKS.values())):
+        try:
+            return logged_figures(log.read_text(), log), cpu
+        except OSError as error:
+            raise Unconverged(f"no log of {bench} at {corner}: {error}") from None
+    return figures(run.stdout, bench, corner), cpu
 
 
 def table(header, rows, widths=None):

@@ -94,11 +94,17 @@ def main():
     design = json.loads(Path(args.json).read_text())
     if args.top not in design["modules"]:
         raise SystemExit(f"module {args.top} is not in {args.json}")
+    # ngspice lowercases d_cosim's sim_args, so a model path with capitals names a file that does not exist
+    # and the controller's ports come up empty
+    model = Path(args.model).resolve()
+    if str(model) != str(model).lower():
+        raise SystemExit(f"{model}: ngspice lowercases the path that d_cosim loads, so the project must lie "
+                         "on a path without capitals")
     found = bits(design["modules"][args.top], args.ports.split())
     Path(args.verilog).write_text(wrapper(args.top, found))
-    Path(args.spice).write_text(subcircuit(args.top, found, Path(args.model).resolve()))
+    Path(args.spice).write_text(subcircuit(args.top, found, model))
     if args.inverting_spice:
-        Path(args.inverting_spice).write_text(subcircuit(args.top, found, Path(args.model).resolve(), "inverter",
+        Path(args.inverting_spice).write_text(subcircuit(args.top, found, model, "inverter",
                                                          f"{args.top}_cosim_inv"))
 
 

@@ -104,3 +104,13 @@ def test_model_missing_figure_fails():
         convergence.compare_model(without, MODEL)
     with pytest.raises(convergence.Unconverged):
         convergence.compare_model(MODEL, {name: value for name, value in MODEL.items() if name != "agree_ns"})
+
+
+def test_logged_figures_read_every_line_and_refuse_garbage():
+    text = "agree_ns = 0.099\nnotch_db = 64.2\nsome note without a figure\ny4_model_ns = 22.24\n"
+    found = convergence.logged_figures(text, "command.log")
+    assert found == {"agree_ns": 0.099, "notch_db": 64.2, "y4_model_ns": 22.24}
+    with pytest.raises(convergence.Unconverged):
+        convergence.logged_figures("agree_ns = 0.1x\n", "command.log")
+    with pytest.raises(convergence.Unconverged):
+        convergence.logged_figures("model: ngspice on blocks.sp exited with 1\n", "command.log")

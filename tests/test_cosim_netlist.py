@@ -60,3 +60,21 @@ def test_inverting_view_drives_inv_2_from_inverted_bridges():
     assert "xbuf0 a_rd VSS VSS VDD VDD rd sky130_fd_sc_hd__inv_2" in spice
     plain = cosim_netlist.subcircuit("ctrl", found, Path("/x/ctrl.vvp"))
     assert "dac_bridge(out_low=0 out_high={vdd} " in plain and "buf_2" in plain and ".ends ctrl_cosim" in plain
+
+
+def test_model_path_with_capitals_is_refused(tmp_path, monkeypatch):
+    # ngspice lowercases d_cosim's sim_args, so such a path would load nothing
+    design = tmp_path / "d.json"
+    design.write_text(__import__("json").dumps({"modules": {"ctrl": module()}}))
+    for model, refused in (("Build/m.vvp", True), ("build/m.vvp", False)):
+        argv = ["cosim_netlist.py", str(design), "--top", "ctrl", "--ports", "clk sel rd",
+                "--model", str(tmp_path / model), "--verilog", str(tmp_path / "w.v"),
+                "--spice", str(tmp_path / "w.spice")]
+        monkeypatch.setattr(sys, "argv", argv)
+        if refused:
+            with pytest.raises(SystemExit, match="capitals"):
+                cosim_netlist.main()
+            assert not (tmp_path / "w.spice").exists()
+        else:
+            cosim_netlist.main()
+            assert str(tmp_path / model) in (tmp_path / "w.spice").read_text()

@@ -186,7 +186,8 @@ outputs through kit buffers into the analog blocks (top level `hesfir_cosim`). I
 port as one 32-bit word, so the wrapper splits the outputs into ports of at most 32 bits. The
 mismatch bench drives kit inv_2 from inverting bridges instead (top level `hesfir_mm`), which is
 cheaper a period and agreed with the buffers within 6 ps at tt. The `supply` bench runs the
-controller's transistors (top level `hesfir`).
+controller's transistors (top level `hesfir`). ngspice lowercases the path in d_cosim's sim_args,
+so the project must lie on a path without capitals; the build stops with a message otherwise.
 
 ## Use
 
