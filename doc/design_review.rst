@@ -48,14 +48,15 @@ First review
        window missed the worst passives.
      - medium
      - Crossings with the opposite passives at both supplies and IREF at 9 and 11 uA.
-     - Not built yet: ``make crossings`` is on the pending list.
+     - ``make crossings`` (:doc:`crossings`); the budgets it misses are on the pending list.
    * - 5
      - A late reset release or a CLK runt left phase 1 one phase late until the next reset.
      - high
      - FRAME reloads the phase register every period, sampled on the falling CLK edge, and RSTN
        is released on a rising edge.
      - Icarus cases in ``ctrlsim``: reset released 0.1 ns either side of an edge, FRAME 0.5 ns
-       early and late, one CLK runt. The whole-filter run with a late FRAME is on the pending list.
+       early and late, one CLK runt. On transistors, ``step`` runs FRAME 1 ns early and ``dcgain``
+       1 ns late, at tt, ss and ff.
    * - 6
      - The test sequence could not give the coefficients.
      - medium
@@ -99,7 +100,7 @@ Second review
      - Unit mismatch in the readout branches and comparators of pooled registers makes a
        period-4 pattern of about 156 ps rms at zero input, above the 80 ps noise figure, and no
        row sees it.
-     - built, not yet rerun
+     - built; the pattern row is pending
      - Each tap now has one capture branch, one readout branch and one comparator, shared by its
        plates (hesfir_plate), so the pattern over the slots comes from the plates and their
        switches alone. The ``mm`` bench prints the zero-input pattern of every mismatch sample,

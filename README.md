@@ -96,6 +96,21 @@ nominal. Plate 0 is the first plate inside hesfir_tr, the others are pool plates
 | b3, plate 2 | 0.2089 | 0.2104 | 0.2057 |
 | b3, plate 3 | 0.2090 | 0.2104 | 0.2057 |
 
+## Model
+
+model/hesfir.py is the behavioural model on pulse widths in ns. Tap k's plate p gives
+w = z[k][p] - a[k][p] (x + c2[k] x^2 + c3[k] x^3), and the adder gives
+OUT = O + sum_k g[k] (z[k][0] - w_k), so every plate keeps its own gain and zero-input width and the
+model shows the pattern over the four slots. Jitter is the noise estimate of the corner. The
+`model` bench (benches/model_bench.py) takes every parameter from that corner's block runs: the
+block deck (benches/model_blocks.sp, written by benches/model_deck.py) runs the four tap cells with
+their pools and the adder on the real bias cells, each tap with its own input, and the noise deck
+gives the jitter. It prints notch_db and sndr_db from the fitted model and agree_ns against one
+whole-filter impulse of 30 ns on transistors at the same corner. The block deck runs at reltol
+2.5e-5 and a 0.125 ns cap, because at the whole filter's settings it places the adder's trip early
+(Design failures, "Model agreement"); `make convergence` compares it with settings four times
+tighter.
+
 ## Results
 
 Every row of the specification with its figures at tt, ss and ff. The figures come from the
