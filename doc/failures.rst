@@ -187,6 +187,14 @@ Model agreement
    over several short taps is still in the model (adder_multi_error_ps), and the impulse drives one
    tap at a time, so agree_ns does not see it.
 
+Mismatch sample that stops
+   In the CI run of 3f74e95, sample 11 of the 20 mismatch samples stopped at 2.676 us, 76 ns into
+   period 12 and just after CAPEN falls, with "Timestep too small ... trouble with node
+   vin#branch" (the input source), so signoff had no value for the four mismatch rows and the run
+   failed. The other 19 samples ran. The same deck with itl4 raised from 10 to 40 and to 100
+   stopped at the same time point, so more Newton iterations a step do not carry it over. The cause
+   is not traced yet; the four rows stand on the pending list as not measured.
+
 Co-simulation on a path with capitals
    The mismatch bench, run from a clone at /work/mmA, printed no output widths: ngspice warned
    "mismatched XSPICE/co-simulator input counts: 7/0" and OUT never rose. strace showed Icarus
