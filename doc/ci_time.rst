@@ -184,12 +184,14 @@ counted too early"), which the linearity work on the enable edges addresses.
 Measured
 --------
 
-The last whole CI run (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
-else running, on the version with the mismatch bench that holds zero and then 40 ns) took 2,708 s
-of wall time and 20,021 CPU-seconds of user time (115 s of system time), with the spec check of
-signoff/hesfir.toml at 2,652 s, its planted fault at 18 s and the whole run of
-signoff/hesfir_tr.toml at under a minute. That agrees with the estimate above, and it is 1.7 times
-the 12,000-second budget. On a 2-core machine the same work would take about 170 minutes, so it
-would not land there, and the budget stays on the pending list. The run before it took 33,655
-CPU-seconds on the same benches with a shorter mismatch sequence, because two low-priority runs of
-``make crossings`` shared the machine and slowed every simulation.
+The CI run of 3f74e95 (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
+else running; its spec check failed because mismatch sample 11 stopped, see :doc:`failures`,
+"Mismatch sample that stops") took 4,070 s of wall time and 20,167 CPU-seconds of user time (129 s of system time).
+The spec check of signoff/hesfir.toml took 2,572 s and its planted faults 1,455 s, almost all of it
+the model fault, whose model bench runs its block deck and the whole-filter impulse at three
+corners; signoff/hesfir_tr.toml took under a minute. One mismatch sample without mismatch costs
+about 425 CPU-seconds (16 periods and its noise deck, ``signoff sim`` at tt on a loaded machine), so
+the 20 samples are about 8,500 of the total. The run is 1.7 times the 12,000-second budget and would
+take about 170 minutes on 2 cores, so it would not land there, and the budget stays on the pending
+list. The run before it, on the previous version (20,021 CPU-seconds), had no model, prodtest or
+flow bench.

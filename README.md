@@ -113,54 +113,61 @@ tighter.
 
 ## Results
 
-Every row of the specification with its figures at tt, ss and ff. The figures come from the
-extracted core (hesfir_tr) with the other cells' schematics, from the bench named in the Run column,
-as run by `signoff run signoff/hesfir.toml` in the CI run of this version (.ci/run in a fresh clone
-with an empty HOME, whose time is in CI time under doc/). Mismatch rows are the 3-sigma over 20
-seeded samples at tt, and the pattern row the largest of the 20. The noise rows are estimates from
-.noise, as the specification asks. Rows without figures are not built yet. Everything not met is
-listed, with its figure and reason, in `signoff/pending`. The transient settings were shown to
-converge on the extracted core (`make convergence`, doc/convergence.rst): every judged figure of the
-step bench at tt and ss moves by at most 6 ps at settings four times tighter.
+Every row of the specification with its figures at tt, ss and ff, from the CI run of 3f74e95
+(.ci/run in a fresh clone with an empty HOME; its time is in CI time under doc/). The figures come
+from the extracted core (hesfir_tr) with the other cells' schematics, from the bench named in the
+Run column; the model rows come from the model fitted to that corner's block runs. Rows at typical
+alone (supply, notch, logic, flow, production test) have one figure. The noise rows are estimates
+from .noise, as the specification asks. Everything not met is listed, with its figure and reason,
+in `signoff/pending`. The transient settings were shown to converge on the extracted core (`make
+convergence`, doc/convergence.rst): every judged figure of the step bench at tt and ss moves by at
+most 6 ps at settings four times tighter, and the model's block deck by at most 13 ps.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
-| tap0_gain | 0.2016 to 0.2184 | 0.2146 | 0.2146 | 0.2132 | gain | met |
-| tap1_gain | 0.2688 to 0.2912 | 0.2856 | 0.2860 | 0.2831 | gain | met |
-| tap2_gain | 0.2688 to 0.2912 | 0.2833 | 0.2841 | 0.2796 | gain | met |
-| tap3_gain | 0.2016 to 0.2184 | 0.2119 | 0.2102 | 0.2102 | gain | met |
-| tap0_mismatch | at most 6% | 2.63 |  |  | mm | met |
-| tap1_mismatch | at most 6% | 3.70 |  |  | mm | met |
-| tap2_mismatch | at most 6% | 4.18 |  |  | mm | met |
-| tap3_mismatch | at most 6% | 3.43 |  |  | mm | met |
-| step_y0 | 13.0 to 15.0 ns | 14.00 | 14.04 | 13.78 | step | met |
-| step_y1 | 14.4 to 16.4 ns | 15.45 | 15.56 | 15.15 | step | met |
-| step_y2 | 14.4 to 16.4 ns | 15.50 | 15.51 | 15.19 | step | met |
-| step_y3 | 13.0 to 15.0 ns | 13.96 | 14.02 | 13.74 | step | met |
+| tap0_gain | 0.2016 to 0.2184 | 0.2146 | 0.2145 | 0.2131 | gain | met |
+| tap1_gain | 0.2688 to 0.2912 | 0.2855 | 0.2859 | 0.2830 | gain | met |
+| tap2_gain | 0.2688 to 0.2912 | 0.2831 | 0.2839 | 0.2794 | gain | met |
+| tap3_gain | 0.2016 to 0.2184 | 0.2117 | 0.2099 | 0.2100 | gain | met |
+| tap0_mismatch | at most 6% |  |  |  | mm | not measured (pending) |
+| tap1_mismatch | at most 6% |  |  |  | mm | not measured (pending) |
+| tap2_mismatch | at most 6% |  |  |  | mm | not measured (pending) |
+| tap3_mismatch | at most 6% |  |  |  | mm | not measured (pending) |
+| step_y0 | 13.0 to 15.0 ns | 13.97 | 14.00 | 13.75 | step | met |
+| step_y1 | 14.4 to 16.4 ns | 15.42 | 15.52 | 15.12 | step | met |
+| step_y2 | 14.4 to 16.4 ns | 15.47 | 15.47 | 15.17 | step | met |
+| step_y3 | 13.0 to 15.0 ns | 13.93 | 13.98 | 13.71 | step | met |
 | noise | at most 80 ps | 54.56 | 67.19 | 47.25 | noise | met |
 | noise_stretch | at most 40 ps | 54.56 | 67.19 | 47.25 | noise | missed (stretch) |
-| supply_current | at most 260 uA | 248.9 |  |  | supply | met |
-| tout_width | at most 0.2 ns | 0.0167 | 0.1762 | 0.0543 | tout | met |
-| notch_transistors | at least 25 dB | 46.55 |  |  | notchtr | met |
-| dc_gain | 0.9408 to 1.0192 | 0.9874 | 0.9919 | 0.9777 | dcgain | met |
+| supply_current | at most 260 uA | 250.9 |  |  | supply | met |
+| tout_width | at most 0.2 ns | 0.0141 | 0.1801 | 0.0525 | tout | met |
+| notch_transistors | at least 25 dB | 45.54 |  |  | notchtr | met |
+| dc_gain | 0.9408 to 1.0192 | 0.9884 | 0.9923 | 0.9791 | dcgain | met |
 | loop_phase_margin | at least 45 deg | 80.56 | 69.51 | 84.34 | loop | met |
-| loop_startup | at most 20 us | 1.93 | 1.568 | 2.45 | startup | met |
-| model_notch | at least 30 dB |  |  |  | model | not built |
-| model_agreement | at most 0.3 ns |  |  |  | model | not built |
-| sndr | at least 40 dB |  |  |  | model | not built (stretch) |
-| logic_bench | at most 0 |  |  |  | ctrlsim | not built |
+| loop_startup | at most 20 us | 1.930 | 1.568 | 2.450 | startup | met |
+| model_notch | at least 30 dB | 64.23 | 55.25 | 62.14 | model | met |
+| model_agreement | at most 0.3 ns | 0.0991 | 0.0866 | 0.1022 | model | met |
+| sndr | at least 40 dB | 40.04 | 42.56 | 41.17 | model | met (stretch) |
+| logic_bench | at most 0 | 0 |  |  | ctrlsim | met |
 | logic_reset | at most 0 | 0 |  |  | ctrlsim | met |
-| flow_violations | at most 0 |  |  |  | flow | not built |
-| flow_setup | at least 0 ns |  |  |  | flow | not built |
-| flow_hold | at least 0 ns |  |  |  | flow | not built |
-| pattern_mismatch | at most 80 ps | 93.54 |  |  | mm | missed (pending) |
-| step_return | at most 20 ps | 13.68 | 6.78 | 14.67 | step | met |
+| flow_violations | at most 0 | 0 |  |  | flow | met |
+| flow_setup | at least 0 ns | 0.7254 |  |  | flow | met |
+| flow_hold | at least 0 ns | 0.1068 |  |  | flow | met |
+| pattern_mismatch | at most 80 ps |  |  |  | mm | not measured (pending) |
+| step_return | at most 20 ps | 13.56 | 6.540 | 14.87 | step | met |
+| prodtest_b0 | 0.2016 to 0.2184 | 0.2089 |  |  | prodtest | met |
+| prodtest_b1 | 0.2688 to 0.2912 | 0.2807 |  |  | prodtest | met |
+| prodtest_b2 | 0.2688 to 0.2912 | 0.2801 |  |  | prodtest | met |
+| prodtest_b3 | 0.2016 to 0.2184 | 0.2090 |  |  | prodtest | met |
 
-step_return and pattern_mismatch are the project's own rows. pattern_mismatch takes, in each mismatch
-sample, the rms of the output widths over the four pool slots at 0 and at 40 ns input, the larger
-of the two root-sum-square with that sample's noise estimate. In the CI run the pattern was 10 to
-30 ps at zero input and 37 to 74 ps at 40 ns, and 7 of the 20 samples exceed 80 ps with their
-noise estimates of 50 to 67 ps. Rows at typical alone (mismatch, supply, notch, logic) have one figure.
+step_return, pattern_mismatch and the prodtest rows are the project's own. In that run mismatch
+sample 11 of 20 stopped with timestep too small at 2.676 us, so signoff had no value for the
+mismatch rows and they stand on the pending list (Design failures, "Mismatch sample that stops").
+Over the 19 samples that ran, 3 times the sample standard deviation of the tap-gain error was
+3.39, 2.65, 3.94 and 3.44 % (taps 0 to 3, limit 6 %). pattern_mismatch takes, in each sample, the
+rms of the output widths over the four pool slots at 0 and at 40 ns input, the larger of the two
+root-sum-square with that sample's noise estimate: 5.8 to 24.9 ps at zero input and 16.5 to 78.6 ps
+at 40 ns, with noise estimates of 50.0 to 65.0 ps, so 8 of the 19 exceed 80 ps (worst 95.9 ps).
 
 ## Drawn core
 
