@@ -17,9 +17,9 @@ xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
 * adder controls, 200 ns period
 vpre pre_drive 0 pulse(0 {vdd} 50n {edge} {edge} {150n-edge} 200n)
 rpre pre_drive pre_n 500
-vinen inen_drive 0 pulse(0 {vdd} 25n {edge} {edge} {100n-edge} 200n)
+vinen inen_drive 0 pulse(0 {vdd} 0n {edge} {edge} {100n-edge} 200n)
 rinen inen_drive inen 500
-vrden rden_drive 0 pulse(0 {vdd} 75n {edge} {edge} {150n-edge} 200n)
+vrden rden_drive 0 pulse(0 {vdd} 50n {edge} {edge} {125n-edge} 200n)
 rrden rden_drive rden 500
 vrd rd_drive 0 pulse(0 {vdd} 100n {edge} {edge} {100n-edge} 200n)
 rrd rd_drive rd 500

@@ -25,6 +25,10 @@ POOL = (1, 2, 4, 4)
 FIRST_NS = 200.0
 EDGE_NS = 0.2
 IN_DELAY_NS = 5.0
+# The controller's levels reach the analog blocks as in the whole filter: each from a 0.2 ns ramp
+# that starts as CLK crosses half the supply, about 0.1 ns after the clock source's edge starts,
+# through a kit buf_2. Edges that fall at the start of a ramp make the widths depend on this delay.
+CONTROLLER_DELAY_NS = 0.2
 
 # Captured widths in ns, one row a tap, one column a capture period. Tap 0 reads its one plate in
 # the period of the capture, and the pools read each plate in the period after. The widths settle
@@ -77,36 +81,48 @@ def gain_class(k, plate):
     return plate if POOL[k] <= 2 else min(plate, 1)
 
 
+LOW, HIGH = "0", "{vdd}"
+
+
 def windows(high_ns):
-    """PWL points of a level that is high in the given (start, end) windows, else low."""
-    out = ["0 0"]
+    """PWL points (time in ns, level) of a level that is high in the given (start, end) windows,
+    else low."""
+    out = [(0, LOW)]
     for start, end in high_ns:
-        out += [f"{start - EDGE_NS / 2:.2f}n 0", f"{start + EDGE_NS / 2:.2f}n {{vdd}}",
-                f"{end - EDGE_NS / 2:.2f}n {{vdd}}", f"{end + EDGE_NS / 2:.2f}n 0"]
+        out += [(start - EDGE_NS / 2, LOW), (start + EDGE_NS / 2, HIGH), (end - EDGE_NS / 2, HIGH),
+                (end + EDGE_NS / 2, LOW)]
     return out
 
 
 def inverted(high_ns, first_low_end_ns):
     """PWL points of a level that is low until first_low_end_ns and in the given windows, else high."""
-    out = ["0 0", f"{first_low_end_ns - EDGE_NS / 2:.2f}n 0", f"{first_low_end_ns + EDGE_NS / 2:.2f}n {{vdd}}"]
+    out = [(0, LOW), (first_low_end_ns - EDGE_NS / 2, LOW), (first_low_end_ns + EDGE_NS / 2, HIGH)]
     for start, end in high_ns:
-        out += [f"{start - EDGE_NS / 2:.2f}n {{vdd}}", f"{start + EDGE_NS / 2:.2f}n 0",
-                f"{end - EDGE_NS / 2:.2f}n 0", f"{end + EDGE_NS / 2:.2f}n {{vdd}}"]
+        out += [(start - EDGE_NS / 2, HIGH), (start + EDGE_NS / 2, LOW), (end - EDGE_NS / 2, LOW),
+                (end + EDGE_NS / 2, HIGH)]
     return out
 
 
-def source(name, node, points):
+def source(name, node, points, controller=True):
+    """A PWL level: a controller output through buf_2, every edge later by the controller's delay,
+    or an input through 500 ohm as the bench's sources drive the filter."""
+    delay_ns = CONTROLLER_DELAY_NS if controller else 0.0
+    points = [f"0 {level}" if time == 0 else f"{time + delay_ns:.2f}n {level}" for time, level in points]
     lines = [f"v{name} {node}_drive 0 pwl("]
     for index in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[index:index + 8]))
     lines.append("+ )")
-    lines.append(f"r{name} {node}_drive {node} 500")
+    lines.append(driver(name, node) if controller else f"r{name} {node}_drive {node} 500")
     return lines
 
 
+def driver(name, node):
+    return f"x{name} {node}_drive 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
+
+
 def periodic(name, node, delay_ns, width_ns):
-    return [f"v{name} {node}_drive 0 pulse(0 {{vdd}} {delay_ns - EDGE_NS / 2:g}n {{edge}} {{edge}} "
-            f"{{{width_ns:g}n-edge}} 200n)", f"r{name} {node}_drive {node} 500"]
+    return [f"v{name} {node}_drive 0 pulse(0 {{vdd}} {delay_ns + CONTROLLER_DELAY_NS - EDGE_NS / 2:g}n {{edge}} {{edge}} "
+            f"{{{width_ns:g}n-edge}} 200n)", driver(name, node)]
 
 
 def pool_controls(size):
@@ -118,26 +134,25 @@ def pool_controls(size):
         reads = [n for n in range(periods) if (n - 1) % size == p]
         name = f"{size}_{p}"
         lines += [f"* plate {p} of a pool of {size}"]
-        lines += source(f"csel{name}", f"csel{name}", windows([(start_ns(n) - 25, start_ns(n) + 75) for n in captures]))
-        lines += source(f"rsel{name}", f"rsel{name}", windows([(start_ns(n) + 25, start_ns(n) + 125) for n in reads]))
+        lines += source(f"csel{name}", f"csel{name}", windows([(start_ns(n) - 25, start_ns(n) + 50) for n in captures]))
+        lines += source(f"rsel{name}", f"rsel{name}", windows([(start_ns(n), start_ns(n) + 100) for n in reads]))
         # every sense line sits on its precharged plates until the first capture
         lines += source(f"sns{name}", f"sns{name}",
-                        ["0 {vdd}", f"{start_ns(0) - 25 - EDGE_NS / 2:.2f}n {{vdd}}", f"{start_ns(0) - 25 + EDGE_NS / 2:.2f}n 0"]
-                        + windows([(start_ns(n) + 25, start_ns(n) + 175) for n in reads])[1:])
+                        [(0, HIGH), (start_ns(0) - 50 - EDGE_NS / 2, HIGH), (start_ns(0) - 50 + EDGE_NS / 2, LOW)]
+                        + windows([(start_ns(n), start_ns(n) + 150) for n in reads])[1:])
         lines += source(f"pre{name}", f"pre{name}_n", inverted([(start_ns(n) + 100, start_ns(n) + 150) for n in reads],
                                                                start_ns(0) - 50))
     return lines
 
 
 def input_pulses(k):
-    points = ["0 0"]
+    points = [(0, LOW)]
     for n, width in enumerate(INPUTS[k]):
         if width <= 0:
             continue
         rise = start_ns(n) + IN_DELAY_NS - EDGE_NS / 2
-        points += [f"{rise:.2f}n 0", f"{rise + EDGE_NS:.2f}n {{vdd}}", f"{rise + width:.2f}n {{vdd}}",
-                   f"{rise + width + EDGE_NS:.2f}n 0"]
-    return source(f"in{k}", f"in{k}", points)
+        points += [(rise, LOW), (rise + EDGE_NS, HIGH), (rise + width, HIGH), (rise + width + EDGE_NS, LOW)]
+    return source(f"in{k}", f"in{k}", points, controller=False)
 
 
 def width(name, node, after_ns):
@@ -167,14 +182,14 @@ def deck(setting="model"):
         "xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias",
         "",
         "* enables and readout edges at the controller's times, 200 ns period from 200 ns",
-        "* CAPEN from 25 ns before phase 1 to 25 ns into phase 2, RDEN (also the adder's input enable)",
-        "* from 25 ns into phase 1 to 25 ns into phase 3, RD in phase 2, the adder's RDEN from 25 ns",
-        "* into phase 2 to 25 ns into the next phase 1, its precharge in phase 1 and its RD in phases 3 and 4.",
+        "* CAPEN from 25 ns before phase 1 to the phase 2 edge, RDEN (also the adder's input enable)",
+        "* from the phase 1 edge to the phase 3 edge, RD in phase 2, the adder's RDEN from the phase 2",
+        "* edge to 25 ns into phase 4, its precharge in phase 1 and its RD in phases 3 and 4.",
     ]
-    lines += periodic("capen", "capen", start_ns(0) - 25, 100)
-    lines += periodic("rden", "rden", start_ns(0) + 25, 100)
+    lines += periodic("capen", "capen", start_ns(0) - 25, 75)
+    lines += periodic("rden", "rden", start_ns(0), 100)
     lines += periodic("rd", "rd_c", start_ns(0) + 50, 50)
-    lines += periodic("addrden", "add_rden", start_ns(0) + 75, 150)
+    lines += periodic("addrden", "add_rden", start_ns(0) + 50, 125)
     lines += periodic("addpre", "add_pre_n", start_ns(0) + 50, 150)
     lines += periodic("addrd", "add_rd_c", start_ns(0) + 100, 100)
     lines += ["", "* tap 0's plate precharges in every phase 3"]

@@ -181,13 +181,16 @@ def corner_bench():
     # four samples, FRAME 1 ns late, for the DC gain. The pedestal runs seven samples before the step,
     # so that the pedestal's settled output (period 8) comes from the plates that give the output four
     # periods after the step (period 16), and the return shows charge passed on, not the slot pattern.
-    # The taps come by least squares over every output from period 5. TOUT shows tap p mod 4 in
-    # period p, so the tap lines carry the same load in periods 8 and 16.
-    inputs = [0.0] * 5 + [10.0] * 7 + [30.0] + [10.0] * 4 + [40.0] * 4
+    # Five more samples fill the gaps to at most 5 ns over 0 to 40 ns, on both sides of 20 ns, so
+    # that a step in the transfer shows in the fit's residual. The taps come by least squares over
+    # every output from period 5. TOUT shows tap p mod 4 in period p, so the tap lines carry the
+    # same load in periods 8 and 16.
+    inputs = [0.0] * 5 + [10.0] * 7 + [30.0] + [10.0] * 4 + [40.0] * 4 + [25.0, 5.0, 35.0, 15.0, 20.0]
     periods = len(inputs)
     return CornerBench("seq", inputs, list(range(4, periods)),
                        "zero, then a 10 ns pedestal stepped to 30 ns for one sample with FRAME 1 ns early, "
-                       "then 40 ns held with FRAME 1 ns late; each tap on TOUT in turn",
+                       "then 40 ns held with FRAME 1 ns late, then 25, 5, 35, 15 and 20 ns; "
+                       "each tap on TOUT in turn",
                        tap_lines=list(range(1, periods)),
                        frame_skews={period: (-1.0 if period <= 16 else 1.0) for period in range(periods)},
                        zero_period=4, fit_periods=list(range(5, periods)), bias_period=17,
@@ -204,16 +207,19 @@ class RampBench(Bench):
     full_period: int = 0          # first period whose four taps all hold ramp samples
     step_ns: float = 1.0
     bias_period: int = 0          # period whose VBN and VBC are printed around every branch edge
-    edges_ns: dict = field(default_factory=dict)   # falling CLK edges that switch branches, ns into a period
+    edges_ns: dict = field(default_factory=dict)   # CLK edges that switch branches, ns into a period
 
 
 def ramp_bench():
-    # 12 to 32 ns in 1 ns steps, through 20 ns, where a capture still runs at the readout enable
-    # 25 ns into phase 1, and through outputs of 25 ns, which still run at rden's fall 25 ns into
-    # phase 3. VBN and VBC are read 1 ns before and 10 ns after each falling CLK edge that switches
-    # branches, in the period whose input is 23 ns.
+    # 12 to 32 ns in 1 ns steps, through 20 ns, where a capture ends 25 ns into phase 1, and
+    # through outputs of 25 ns, which end 25 ns into phase 3. VBN and VBC are read 1 ns before and
+    # 10 ns after each CLK edge that switches branches, in the period whose input is 23 ns: the
+    # readout branches' enable at the phase 1 edge, the capture branches' disable and the adder
+    # readout branch's enable at the phase 2 edge, the readout branches' disable at the phase 3
+    # edge, and the capture branches' enable and the adder readout branch's disable 25 ns into
+    # phase 4.
     inputs = [0.0] * 5 + [12.0 + i for i in range(21)]
-    edges = {"rden_on": 25.0, "capen_off": 75.0, "rden_off": 125.0, "capen_on": 175.0}
+    edges = {"rden_on": 0.0, "capen_off": 50.0, "rden_off": 100.0, "capen_on": 175.0}
     return RampBench("ramp", inputs, list(range(4, len(inputs))), "12 to 32 ns in 1 ns steps",
                      fit_periods=list(range(5, len(inputs))), full_period=8, bias_period=16, edges_ns=edges)
 

@@ -15,52 +15,52 @@ xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
 
 * branch timing, 200 ns period from 200 ns
-* CAPEN from 25 ns before phase 1 to 25 ns into phase 2, RDEN from 25 ns into phase 1 to 25 ns
-* into phase 3, RD through phase 2.
-vcap cap_drive 0 pulse(0 {vdd} {175n-edge/2} {edge} {edge} {100n-edge} 200n)
+* CAPEN from 25 ns before phase 1 to the phase 2 edge, RDEN from the phase 1 edge to the phase 3
+* edge, RD through phase 2.
+vcap cap_drive 0 pulse(0 {vdd} {175n-edge/2} {edge} {edge} {75n-edge} 200n)
 rcap cap_drive capen 500
-vrden rden_drive 0 pulse(0 {vdd} {225n-edge/2} {edge} {edge} {100n-edge} 200n)
+vrden rden_drive 0 pulse(0 {vdd} {200n-edge/2} {edge} {edge} {100n-edge} 200n)
 rrden rden_drive rden 500
 vrd rd_drive 0 pulse(0 {vdd} {250n-edge/2} {edge} {edge} {50n-edge} 200n)
 rrd rd_drive rd 500
 
 * plate timing, a pool of 4 read one period after capture
 * Plate i captures in periods i and i + 4 and is read in the next period: RSEL as RDEN, SNS from
-* 25 ns into phase 1 to 25 ns into phase 4, PRE_N low in phase 3. Until 175 ns every plate
+* the phase 1 edge to the phase 4 edge, PRE_N low in phase 3. Until 150 ns every plate
 * precharges on the sense line, and plate 3 stands for the one read in period 0.
 * plate 0
-vcsel0 csel0_drive 0 pwl(0 0 174.9n 0 175.1n {vdd} 274.9n {vdd} 275.1n 0 974.9n 0 975.1n {vdd} 1074.9n {vdd} 1075.1n 0 1774.9n 0 1775.1n {vdd} 1874.9n {vdd} 1875.1n 0)
+vcsel0 csel0_drive 0 pwl(0 0 174.9n 0 175.1n {vdd} 249.9n {vdd} 250.1n 0 974.9n 0 975.1n {vdd} 1049.9n {vdd} 1050.1n 0 1774.9n 0 1775.1n {vdd} 1849.9n {vdd} 1850.1n 0)
 rcsel0 csel0_drive csel0 500
-vrsel0 rsel0_drive 0 pwl(0 0 424.9n 0 425.1n {vdd} 524.9n {vdd} 525.1n 0 1224.9n 0 1225.1n {vdd} 1324.9n {vdd} 1325.1n 0)
+vrsel0 rsel0_drive 0 pwl(0 0 399.9n 0 400.1n {vdd} 499.9n {vdd} 500.1n 0 1199.9n 0 1200.1n {vdd} 1299.9n {vdd} 1300.1n 0)
 rrsel0 rsel0_drive rsel0 500
-vsns0 sns0_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 424.9n 0 425.1n {vdd} 574.9n {vdd} 575.1n 0 1224.9n 0 1225.1n {vdd} 1374.9n {vdd} 1375.1n 0)
+vsns0 sns0_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 399.9n 0 400.1n {vdd} 549.9n {vdd} 550.1n 0 1199.9n 0 1200.1n {vdd} 1349.9n {vdd} 1350.1n 0)
 rsns0 sns0_drive sns0 500
 vpre0 pre0_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 499.9n {vdd} 500.1n 0 549.9n 0 550.1n {vdd} 1299.9n {vdd} 1300.1n 0 1349.9n 0 1350.1n {vdd})
 rpre0 pre0_n_drive pre0_n 500
 * plate 1
-vcsel1 csel1_drive 0 pwl(0 0 374.9n 0 375.1n {vdd} 474.9n {vdd} 475.1n 0 1174.9n 0 1175.1n {vdd} 1274.9n {vdd} 1275.1n 0)
+vcsel1 csel1_drive 0 pwl(0 0 374.9n 0 375.1n {vdd} 449.9n {vdd} 450.1n 0 1174.9n 0 1175.1n {vdd} 1249.9n {vdd} 1250.1n 0)
 rcsel1 csel1_drive csel1 500
-vrsel1 rsel1_drive 0 pwl(0 0 624.9n 0 625.1n {vdd} 724.9n {vdd} 725.1n 0 1424.9n 0 1425.1n {vdd} 1524.9n {vdd} 1525.1n 0)
+vrsel1 rsel1_drive 0 pwl(0 0 599.9n 0 600.1n {vdd} 699.9n {vdd} 700.1n 0 1399.9n 0 1400.1n {vdd} 1499.9n {vdd} 1500.1n 0)
 rrsel1 rsel1_drive rsel1 500
-vsns1 sns1_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 624.9n 0 625.1n {vdd} 774.9n {vdd} 775.1n 0 1424.9n 0 1425.1n {vdd} 1574.9n {vdd} 1575.1n 0)
+vsns1 sns1_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 599.9n 0 600.1n {vdd} 749.9n {vdd} 750.1n 0 1399.9n 0 1400.1n {vdd} 1549.9n {vdd} 1550.1n 0)
 rsns1 sns1_drive sns1 500
 vpre1 pre1_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 699.9n {vdd} 700.1n 0 749.9n 0 750.1n {vdd} 1499.9n {vdd} 1500.1n 0 1549.9n 0 1550.1n {vdd})
 rpre1 pre1_n_drive pre1_n 500
 * plate 2
-vcsel2 csel2_drive 0 pwl(0 0 574.9n 0 575.1n {vdd} 674.9n {vdd} 675.1n 0 1374.9n 0 1375.1n {vdd} 1474.9n {vdd} 1475.1n 0)
+vcsel2 csel2_drive 0 pwl(0 0 574.9n 0 575.1n {vdd} 649.9n {vdd} 650.1n 0 1374.9n 0 1375.1n {vdd} 1449.9n {vdd} 1450.1n 0)
 rcsel2 csel2_drive csel2 500
-vrsel2 rsel2_drive 0 pwl(0 0 824.9n 0 825.1n {vdd} 924.9n {vdd} 925.1n 0 1624.9n 0 1625.1n {vdd} 1724.9n {vdd} 1725.1n 0)
+vrsel2 rsel2_drive 0 pwl(0 0 799.9n 0 800.1n {vdd} 899.9n {vdd} 900.1n 0 1599.9n 0 1600.1n {vdd} 1699.9n {vdd} 1700.1n 0)
 rrsel2 rsel2_drive rsel2 500
-vsns2 sns2_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 824.9n 0 825.1n {vdd} 974.9n {vdd} 975.1n 0 1624.9n 0 1625.1n {vdd} 1774.9n {vdd} 1775.1n 0)
+vsns2 sns2_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 799.9n 0 800.1n {vdd} 949.9n {vdd} 950.1n 0 1599.9n 0 1600.1n {vdd} 1749.9n {vdd} 1750.1n 0)
 rsns2 sns2_drive sns2 500
 vpre2 pre2_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 899.9n {vdd} 900.1n 0 949.9n 0 950.1n {vdd} 1699.9n {vdd} 1700.1n 0 1749.9n 0 1750.1n {vdd})
 rpre2 pre2_n_drive pre2_n 500
 * plate 3
-vcsel3 csel3_drive 0 pwl(0 0 774.9n 0 775.1n {vdd} 874.9n {vdd} 875.1n 0 1574.9n 0 1575.1n {vdd} 1674.9n {vdd} 1675.1n 0)
+vcsel3 csel3_drive 0 pwl(0 0 774.9n 0 775.1n {vdd} 849.9n {vdd} 850.1n 0 1574.9n 0 1575.1n {vdd} 1649.9n {vdd} 1650.1n 0)
 rcsel3 csel3_drive csel3 500
-vrsel3 rsel3_drive 0 pwl(0 0 224.9n 0 225.1n {vdd} 324.9n {vdd} 325.1n 0 1024.9n 0 1025.1n {vdd} 1124.9n {vdd} 1125.1n 0 1824.9n 0 1825.1n {vdd} 1924.9n {vdd} 1925.1n 0)
+vrsel3 rsel3_drive 0 pwl(0 0 199.9n 0 200.1n {vdd} 299.9n {vdd} 300.1n 0 999.9n 0 1000.1n {vdd} 1099.9n {vdd} 1100.1n 0 1799.9n 0 1800.1n {vdd} 1899.9n {vdd} 1900.1n 0)
 rrsel3 rsel3_drive rsel3 500
-vsns3 sns3_drive 0 pwl(0 {vdd} 174.9n {vdd} 175.1n 0 224.9n 0 225.1n {vdd} 374.9n {vdd} 375.1n 0 1024.9n 0 1025.1n {vdd} 1174.9n {vdd} 1175.1n 0 1824.9n 0 1825.1n {vdd} 1974.9n {vdd} 1975.1n 0)
+vsns3 sns3_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 199.9n 0 200.1n {vdd} 349.9n {vdd} 350.1n 0 999.9n 0 1000.1n {vdd} 1149.9n {vdd} 1150.1n 0 1799.9n 0 1800.1n {vdd} 1949.9n {vdd} 1950.1n 0)
 rsns3 sns3_drive sns3 500
 vpre3 pre3_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 299.9n {vdd} 300.1n 0 349.9n 0 350.1n {vdd} 1099.9n {vdd} 1100.1n 0 1149.9n 0 1150.1n {vdd} 1899.9n {vdd} 1900.1n 0 1949.9n 0 1950.1n {vdd})
 rpre3 pre3_n_drive pre3_n 500

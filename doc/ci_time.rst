@@ -101,8 +101,10 @@ first periods after power-up. Every whole-filter run also simulates the reset pe
 compared with the tap line in the same period, so that comparison starts in period 1.
 
 The gain, step, dcgain and tout rows take their figures from one run of the corner sequence a
-corner (benches/seq.py): zero, a 10 ns pedestal stepped to 30 ns for one sample, then 40 ns held,
-with each tap on TOUT in turn. The first of the four benches at a corner simulates it, and the
+corner (benches/seq.py): zero, a 10 ns pedestal stepped to 30 ns for one sample, 40 ns held, then
+25, 5, 35, 15 and 20 ns, with each tap on TOUT in turn. The last five samples are there for the
+gain_linearity row, whose inputs must run from 0 to 40 ns at most 5 ns apart; they cost five
+periods a corner. The first of the four benches at a corner simulates it, and the
 others wait for it and read its log.
 
 .. list-table::
@@ -113,9 +115,9 @@ others wait for it and read its log.
      - Runs in CI
      - Periods in CI
    * - gain, step, dcgain and tout (one corner sequence)
-     - 22
+     - 27
      - 3 corners
-     - 66
+     - 81
    * - notchtr
      - 16
      - tt
@@ -139,7 +141,7 @@ others wait for it and read its log.
    * - total
      -
      -
-     - 465
+     - 480
 
 Attempts at the budget
 ----------------------
@@ -183,11 +185,11 @@ counted too early"), which the linearity work on the enable edges addresses.
 Measured
 --------
 
-The CI run of a19ffa0 (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
-else running) took 3,059 s of wall time and 17,185 CPU-seconds of user time (124 s of system
-time). The spec check of signoff/hesfir.toml took 2,278 s and its planted faults 736 s, most of it
+The CI run of 92175fc (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
+else running) took 3,143 s of wall time and 18,012 CPU-seconds of user time (124 s of system
+time). The spec check of signoff/hesfir.toml took 2,389 s and its planted faults 695 s, most of it
 the adder fault's model bench at tt; signoff/hesfir_tr.toml took under a minute. ngspice's own
-analysis times in that run, summed by bench:
+analysis times in that run, summed by bench from the run folders' logs:
 
 .. list-table::
    :header-rows: 1
@@ -197,24 +199,26 @@ analysis times in that run, summed by bench:
      - CPU-seconds
    * - mm (whole filter)
      - 20 samples at tt
-     - 9,545, and about 20 s a sample for the noise decks
-   * - corner sequence (gain, step, dcgain, tout)
+     - 9,212 for the whole-filter runs (394 to 530 a sample), and the noise decks
+   * - corner sequence (gain, step, dcgain, tout, gain_linearity)
      - tt, ss, ff
-     - 698, 701 and 790
+     - 1,019, 1,125 and 995
    * - model
      - tt, ss, ff
-     - 683, 712 and 685, and about as much again for the adder fault at tt
+     - 813, 799 and 770, and about as much again for the adder fault at tt
    * - supply (controller as transistors)
      - tt
-     - 629
+     - 661
    * - notchtr
      - tt
-     - 585
+     - 459
    * - prodtest
      - tt
-     - 419
+     - 444
 
-The mismatch bench is 56 % of the run. The run is 1.4 times the 12,000-second budget and would take
-about 145 minutes on 2 cores, so it would not land there, and the budget stays on the pending list.
-The CI run of 3f74e95, on the version before the corner sequence, took 20,167 CPU-seconds and
-4,070 s.
+The mismatch bench is half of the run. The corner sequence grew from 22 to 27 periods for the
+gain_linearity row and took about 250 CPU-seconds a corner more than in the CI run of a19ffa0
+(698, 701 and 790). The run is 1.5 times the 12,000-second budget and would take about 150
+minutes on 2 cores, so it would not land there, and the budget stays on the pending list. The CI
+run of a19ffa0, on the version before the linearity work, took 17,185 CPU-seconds and 3,059 s;
+that of 3f74e95, before the corner sequence, 20,167 CPU-seconds and 4,070 s.

@@ -135,8 +135,30 @@ Timing
 
 CLK runs at 20 MHz and every rising edge starts a 50 ns phase, so a sample period of 200 ns has
 four phases. The controller uses both edges. Rising edges move the phase, the readout edges, the
-precharges and the TOUT and input gates, and the falling edges, 25 ns into each phase, sample
-FRAME and TEST and move the branch enables and plate selects.
+precharges, the TOUT and input gates and most branch enables, and the falling edges, 25 ns into
+each phase, sample FRAME and TEST. Every edge that moves the bias lines or a plate falls where no
+capture or readout ramp runs, because a ramp that is still running when the bias lines take a kick
+would ramp at another rate than one that has ended, and the transfer would bend there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Branches
+     - On
+     - Off
+   * - capture branches and capture selects
+     - 25 ns into phase 4
+     - phase 2 edge, as the tap readouts start
+   * - tap readout branches, the adder's input branches, read selects
+     - phase 1 edge, 5 ns before IN rises
+     - phase 3 edge, as the adder's readout starts
+   * - sense switches
+     - phase 1 edge
+     - phase 4 edge
+   * - adder readout branch
+     - phase 2 edge
+     - 25 ns into phase 4
 
 .. list-table::
    :header-rows: 1
@@ -254,8 +276,10 @@ names the bench that made the figure, and the Netlist column says what it simula
 - model: the behavioural model, with parameters fitted to block runs at the same corner;
 - logic: the controller's own benches (Icarus and the OpenROAD flow), which have no process corner.
 
-The mismatch rows give the 3-sigma bound of the tap-gain error over seeded samples at tt, and the
-pattern row the worst sample. The noise rows are estimates from .noise of each time register and
+The mismatch rows give the upper 3-sigma bound of the tap-gain error over seeded samples at tt
+(the mean plus three sample standard deviations, as the sign-off judges it); the lower bound in the
+CI run of 92175fc is -4.73, -5.14, -6.14 and -6.52 % on taps 0 to 3, on the pending list. The
+pattern row gives the worst sample. The noise rows are estimates from .noise of each time register and
 comparator, divided by the slope at the trip point and summed root-sum-square, because ngspice has
 no periodic noise analysis. A stretch row gates nothing. A row marked pending is not met yet or
 not built, and the pending list of the sign-off configuration gives its figure and reason.

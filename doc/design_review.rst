@@ -316,22 +316,24 @@ it, or with the work that is still to come.
      - The readout branches' enable, 25 ns into phase 1, falls inside the capture window, so
        captures still running take the kick that 68 units give VBN and VBC, and every tap's
        output steps by 100 to 210 ps where its input passes about 20 to 27 ns.
-     - open
-     - Not changed yet. The enable is to leave the capture window (5 to 45 ns into phase 1), or
-       the capture units' bias is to be isolated from it, within the supply row.
-     - ``make ramp`` (12 to 32 ns at tt and ss) shows the step and the bias at every branch edge
-       (:doc:`failures`, "Steps in the transfer where captures outlast the readout enable"). To
-       come with the fix: a linearity row on the gain sequence's fit residual (at most 60 ps rms
-       at every corner).
+     - fixed
+     - rden and the read selects rise at the phase 1 edge, before the capture window, and fall at
+       the phase 3 edge; capen falls at the phase 2 edge (rtl/hesfir_ctrl.sv). The readout
+       branches stay on for 100 ns, and the supply row fell to 244.6 uA at tt.
+     - ``make ramp``: 22.4 and 7.6 ps rms at tt and ss, no step (94 and 83 before); row
+       gain_linearity in the spec check, 20.5, 35.0 and 31.5 ps at tt, ss and ff in the CI run of
+       92175fc (:doc:`failures`,
+       "Steps in the transfer where captures outlast the readout enable").
    * - 16
      - rden's fall 25 ns into phase 3 hands the cascode gates' charge back to VBC inside the
        adder's readout ramp, so outputs still running then ramp about 1 % slow.
-     - open
-     - Not changed yet. Disable edges inside the adder's readout are to take their gate charge
-       from a local capacitor, as the adder's enables do, and the bias is to be printed on both
-       sides of every edge.
-     - ``make ramp`` prints VBN and VBC around rden's fall (VBC 22.5 mV down at tt); the fix to
-       come with finding 15's.
+     - fixed
+     - rden falls at the phase 3 edge, as the adder's readout starts, so every output takes the
+       same dip from its start; the adder's readout branch is disabled 25 ns into phase 4, after
+       its readout. No edge falls inside a running ramp now.
+     - ``make ramp`` prints VBN and VBC 1 ns before and 10 ns after every branch edge (VBC 22.4 mV
+       down after rden's fall at tt, now at the ramp's start); ``ctrlsim`` checks every enable on
+       both sides of its edge.
    * - 17
      - The one-hot slot register, reset only by RSTN, never leaves 0000 or 0011 once a CLK runt
        that some of its flops take has put it there.
@@ -342,3 +344,35 @@ it, or with the work that is still to come.
        that no tap has two plates on a node and each tap one capture select from period 7 on, and
        the whole schedule again from period 11. On the controller before the change they gave 162
        and 405 failures.
+
+The linearity work that followed these findings, item by item:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - What was done
+     - Run
+   * - Show both kinks with a bench of the project and name their edges
+     - ``make ramp`` runs the whole filter through 12 to 32 ns at tt and ss and prints VBN and VBC
+       around the readout and capture enables and disables.
+     - ``make ramp``, before and after (:doc:`failures`)
+   * - Keep every bias-moving edge out of the running ramps, within the supply row
+     - Edges moved to the phase 1, 2 and 3 edges and 25 ns into phase 4; no circuit changed. The
+       supply row holds (244.6 uA at tt).
+     - ``supply``, ``ctrlsim``
+   * - A project row guards the fix
+     - The corner sequence gained five samples (25, 5, 35, 15 and 20 ns), so its inputs run from 0
+       to 40 ns at most 5 ns apart; gain_linearity holds its fit residual to 60 ps at every corner.
+     - ``gain`` in the spec check
+   * - The slot register recovers
+     - See finding 17.
+     - ``ctrlsim`` cases ``slot_none`` and ``slot_two``
+   * - Refit and rerun
+     - The model bench's block deck and the trcap, trgain and addblk decks drive the new schedule,
+       the block deck through buf_2 after the controller's delay (without it the model missed the
+       0.3 ns agreement at ff), so the model is fitted to the new schedule at every corner; make
+       convergence and make crossings were run again, and the datasheet's figures and plots come
+       from the CI run of 92175fc, whose sign-off left only pending rows open.
+     - ``model``, ``make convergence``, ``make crossings``, ``make datasheet``

@@ -443,7 +443,9 @@ Pattern over the slots at 40 ns input
    would do this, because the zero-input ramp is still running 25 ns into phase 2 and the 40 ns
    ramp has ended. In the CI run the row read 63.9 to 93.5 ps over the 20 samples, 7 of them above
    80 ps, and it stays on the pending list. In the CI run of a19ffa0, after the three attempts
-   below, it read 58.2 to 95.8 ps, 9 of the 20 samples above 80 ps.
+   below, it read 58.2 to 95.8 ps, 9 of the 20 samples above 80 ps. In the CI run of 92175fc,
+   with every branch edge out of the capture window, it read 57.1 to 88.7 ps, 5 of the 20 above
+   80 ps.
 
    A scratch copy of ``trgain`` with every plate of the pool reading zero twice and then 40 ns
    twice, once the bias had settled, gave the same spread at the block level (tt): the readout
@@ -516,5 +518,46 @@ Steps in the transfer where captures outlast the readout enable
    into phase 3, inside the adder's readout, 18.6 and 19.1 mV after capen's rise 25 ns into phase
    4, and 7.8 and 8.4 mV after capen's fall 25 ns into phase 2. A capture still running at rden's
    rise takes that kick and a shorter one does not, which the controller's delay moves with the
-   corner. No circuit has been changed for it yet: the enables are to leave the capture window and
-   the adder's readout, within the supply row.
+   corner. The same kind of kick came 25 ns into phase 2 from capen's fall, inside the tap
+   readouts, and 25 ns into phase 3 from rden's fall, which slowed the adder outputs still running
+   then (the hinge near an output of 25 ns).
+
+   The fix moves the edges, not the circuits. rden and the read selects now rise at the phase 1
+   edge, 5 ns before IN rises, and fall at the phase 3 edge, after the last tap has tripped and as
+   the adder's readout starts. capen and the capture selects fall at the phase 2 edge, as the tap
+   readouts start. The adder's readout branch runs from the phase 2 edge to 25 ns into phase 4, and
+   the sense switches from the phase 1 edge to the phase 4 edge. Each of these outputs is the AND of
+   two registered levels on opposite CLK edges where it needs both. The readout branches stay on for
+   100 ns, so the supply row fell from 250.9 to 244.6 uA at tt (supply, ``signoff sim``), because the
+   capture branches and the adder's readout branch are on 25 ns less. The same ramp then rose
+   0.958 to 0.963 ns a step at tt and 0.951 to 0.957 ns at ss, with no step, and left 22.4 and 7.6
+   ps rms (94 and 83 before). VBC still falls 9.6, 7.9, 22.4 and 19.2 mV after the four edges at
+   tt, but each now falls before a ramp starts. The corner sequence, now with inputs at most 5 ns
+   apart, leaves 20.5, 35.0 and 31.5 ps rms at tt, ss and ff (gain_linearity, at most 60 ps).
+
+Tap gains lower with the readout enable at the phase 1 edge
+   With the readout branches enabled at the phase 1 edge, VBN at the start of a capture (4.9 ns into
+   phase 1) sits 7.7 mV above its level at the readout edge, against 1.5 mV with the enable 25 ns into
+   phase 1, and VBC 13.1 mV below it against 3.3 mV (gain, corner sequence at tt, ``signoff sim``).
+   The enable's kick decays through the capture window, so a short capture gets a little more charge
+   a nanosecond than a long one, and every tap's slope fell by about 3.5 %: the taps are 0.2068,
+   0.2746, 0.2733 and 0.2059 at tt (1.5 to 2.4 % below nominal, against 1 to 2 % above before) and
+   the DC gain 0.960 at tt, 0.961 at ss and 0.958 at ff. Every gain row still holds. The readout
+   enable cannot move earlier within the supply row, because 25 ns more of the 68 readout units
+   cost about 21 uA. What is left is the kick itself, which the compensation capacitors of the
+   tap cell were sized to cancel at tt and do not. The mismatch samples carry the same offset: in
+   the CI run of 92175fc the taps' mean error over the 20 samples was -1.5 to -3.4 %, so the mean
+   less three sample standard deviations reached -6.14 and -6.52 % on taps 2 and 3, outside 6 % on
+   the side that signoff does not judge. It stands on the pending list until the kick is mended.
+
+Model agreement with edges at the ramps' starts
+   With the branch edges moved to the phase edges, the model bench's impulse agreed with the whole
+   filter to 0.269 ns at tt and missed the 0.3 ns row at ff with 0.336 ns (``signoff sim``, model
+   bench, extracted core). The block deck drove every controller level from an ideal source centred
+   on the CLK edge, while the whole filter takes them from the controller about 0.2 ns after the
+   edge and through a kit buf_2. Before, no branch edge met a ramp's start, so that skew did not
+   matter. Now capen falls as the tap readouts start and rden as the adder's readout starts, and the
+   tap widths at zero input in the block deck came out up to 0.12 ns shorter than the filter's, which
+   moved the model's offset by about 0.2 ns. The block deck now drives each controller level from
+   a ramp 0.2 ns after the edge through buf_2, as the filter does, and the agreement is 0.071 ns at
+   tt and 0.096 ns at ff.

@@ -2,8 +2,10 @@
 // of each 200 ns sample period, and a one-hot slot register counts periods modulo 4 to rotate the
 // pool plates of each tap over its one set of branches. FRAME is sampled on the falling CLK edge in
 // phase 1 and reloads phase 2 at the next rising edge, so the filter realigns to the front end every
-// period. Every output is a registered level: branch enables and plate selects change on falling
-// edges, the readout edge, the precharges, the input gate and the TOUT selects on rising edges.
+// period. Every output is a registered level, or the AND of two levels registered on opposite CLK
+// edges, which never change together. No branch enable or plate select changes inside the capture
+// window (5 to 45 ns into phase 1) or the readout ramps (from the phase 2 and phase 3 edges): each
+// changes at the phase 1, phase 2 or phase 3 edge, before a ramp starts, or 25 ns into phase 4.
 // With TEST high the input is gated to zero except for one reference pulse every nine periods, and
 // TOUT shows each tap before and after it, so a tester can take every plate's coefficient.
 
@@ -94,34 +96,66 @@ module hesfir_ctrl (
     logic [3:0] slot_coming;
     assign slot_coming = {slot[2:0], slot[3]};
 
-    // branch enables and plate selects, on falling edges
+    // branch enables and plate selects
     // Capture selects are indexed by the capture period, the read levels by the reading period.
     // A select turns off at least 50 ns before the next plate's turns on, so two plates of a tap
     // never meet on a shared node whatever the skew of these outputs. The tap readout branches and
     // the adder's input branches share rden.
+    // Every edge that moves the bias lines or a plate falls outside the running ramps (Architecture,
+    // Branches): the capture branches turn on 25 ns into phase 4 and off at the phase 2 edge, as
+    // the tap readouts start; the readout branches, their selects and the sense switches turn on
+    // at the phase 1 edge, 5 ns before the first capture starts, and the readout branches off at
+    // the phase 3 edge, after the last tap has tripped and as the adder's readout starts; the
+    // adder's readout branch turns on at the phase 2 edge and off 25 ns into phase 4, after its
+    // readout. The readout branches stay on for 100 ns, the capture branches for 75 ns and the
+    // adder's readout branch for 125 ns.
+    logic       capen_f, add_rden_f, add_rden_r, capture_r;
+    logic [1:0] csel2_f;
+    logic [3:0] csel4_f;
+
+    // levels on falling edges
     always_ff @(negedge clk or posedge rst)
         if (rst) begin
-            capen <= 1'b0;
-            csel2 <= '0;
-            csel4 <= '0;
+            capen_f    <= 1'b0;
+            csel2_f    <= '0;
+            csel4_f    <= '0;
+            add_rden_f <= 1'b0;
+        end else begin
+            // on 25 ns into phase 4, off 25 ns into phase 2, where capture_r has already cut them
+            capen_f    <= phase == PH4 || phase == PH1;
+            csel2_f    <= phase == PH4 ? pair(slot_coming) : phase == PH1 ? pair(slot) : 2'b00;
+            csel4_f    <= phase == PH4 ? slot_coming : phase == PH1 ? slot : 4'b0000;
+            // on 25 ns into phase 1, before add_rden_r; off 25 ns into phase 4
+            add_rden_f <= phase == PH1 || phase == PH2 || phase == PH3;
+        end
+
+    // levels on rising edges
+    always_ff @(posedge clk or posedge rst)
+        if (rst) begin
+            capture_r  <= 1'b0;
+            add_rden_r <= 1'b0;
             rden  <= 1'b0;
             rsel2 <= '0;
             rsel4 <= '0;
             sns2  <= '1;
             sns4  <= '1;
-            add_rden <= 1'b0;
         end else begin
-            capen <= phase == PH4 || phase == PH1;
-            csel2 <= phase == PH4 ? pair(slot_coming) : phase == PH1 ? pair(slot) : 2'b00;
-            csel4 <= phase == PH4 ? slot_coming : phase == PH1 ? slot : 4'b0000;
-            rden  <= phase == PH1 || phase == PH2;
-            rsel2 <= phase == PH1 || phase == PH2 ? pair(slot) : 2'b00;
-            rsel4 <= phase == PH1 || phase == PH2 ? slot : 4'b0000;
+            // high from the phase 4 edge to the phase 2 edge, before capen_f rises and after it falls
+            capture_r  <= phase_next == PH4 || phase_next == PH1;
+            // high from the phase 2 edge to the next phase 1 edge, after add_rden_f rises and falls
+            add_rden_r <= phase_next == PH2 || phase_next == PH3 || phase_next == PH4;
+            rden  <= phase_next == PH1 || phase_next == PH2;
+            rsel2 <= phase_next == PH1 || phase_next == PH2 ? pair(slot_next) : 2'b00;
+            rsel4 <= phase_next == PH1 || phase_next == PH2 ? slot_next : 4'b0000;
             // every sense line stays on its precharged plates until the first FRAME
-            sns2  <= phase == IDLE ? 2'b11 : phase != PH4 ? pair(slot) : 2'b00;
-            sns4  <= phase == IDLE ? 4'b1111 : phase != PH4 ? slot : 4'b0000;
-            add_rden <= phase == PH2 || phase == PH3 || phase == PH4;
+            sns2  <= phase_next == IDLE ? 2'b11 : phase_next != PH4 ? pair(slot_next) : 2'b00;
+            sns4  <= phase_next == IDLE ? 4'b1111 : phase_next != PH4 ? slot_next : 4'b0000;
         end
+
+    assign capen    = capen_f & capture_r;
+    assign csel2    = csel2_f & {2{capture_r}};
+    assign csel4    = csel4_f & {4{capture_r}};
+    assign add_rden = add_rden_f & add_rden_r;
 
     // test sequence, decided on the falling edge in phase 3 for the coming period
     // A round is nine periods: four of zero read on TOUT as the baseline, the reference pulse, and

@@ -34,8 +34,10 @@ NEEDED = {
 ADDER_RAMP_NS = 6.0
 TAP_GAINS = (0.21, 0.28, 0.28, 0.21)
 
-# the whole filter's zero-input output width at tt, from the step bench (corner sequence) in the CI run of a19ffa0
-STEP_TT_NS = 15.98
+# the whole filter's zero-input output width at tt, from the step bench (corner sequence, signoff sim at tt,
+# extracted core) with the branch enables out of the capture window
+STEP_TT_NS = 16.37
+STEP_TT_SOURCE = "``step`` through ``signoff sim`` at tt with the branch enables out of the capture window"
 
 
 class Unread(Exception):
@@ -246,7 +248,7 @@ def report(corners, verdicts, errors, cpu, reused=False, again=()):
     typical = dict((row.key, value) for row, value, _ in verdicts.get("tt", ()))
     if typical.get("offset_ns") is not None:
         lines += [f"Note that the block figures give O = {typical['offset_ns']:.2f} ns at tt, where the whole",
-                  f"filter's zero-input width is {STEP_TT_NS:.2f} ns (``step`` in the CI run of a19ffa0), so O here is an",
+                  f"filter's zero-input width is {STEP_TT_NS:.2f} ns ({STEP_TT_SOURCE}), so O here is an",
                   "estimate to within about that difference, not a replacement for the whole-filter figure.",
                   ""]
     lines += table(("Crossing", "Process", "Temp (C)", "VDD (V)", "Passives", "IREF (uA)"),

@@ -162,7 +162,7 @@ def test_response_of_the_nominal_taps():
 def test_impulse_from_the_step_bench(run):
     config, results = made(run)
     periods, measured, predicted, label, source = datasheet.impulse_data(config, run, results)
-    assert periods == list(range(4, 21))
+    assert periods == list(range(4, 26))
     assert measured[periods.index(12)] == pytest.approx(14.0)
     assert predicted[periods.index(12)] == pytest.approx(14.0)
     assert measured[periods.index(13)] == pytest.approx(15.4)

@@ -205,15 +205,16 @@ module hesfir_ctrl_tb;
         captured[0][p] = 0;
         if (judge) begin
             check(capen, 1'b1, "capture branches on from the falling edge in phase 4", p);
+            check(add_rden, 1'b0, "adder readout enable off from the falling edge in phase 4", p);
             for (int i = 1; i < NUM_PLATES; i++) check(plate_sns[i], 1'b0, $sformatf("sns %0d off in phase 4", i), p);
         end
-        // early phase 1: no plate is read yet
-        #(base + 20 - $time);
+        // early phase 1, before the capture window: the plates of this period are read from the edge
+        #(base + 3 - $time);
         if (judge) begin
-            check(rden, 1'b0, "readout branches off early in phase 1", p);
-            for (int i = 1; i < NUM_PLATES; i++) begin
-                check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off early in phase 1", i), p);
-                check(plate_sns[i], 1'b0, $sformatf("sns %0d off early in phase 1", i), p);
+            check(rden, 1'b1, "readout branches on from the phase 1 edge", p);
+            for (int i = 0; i < NUM_PLATES; i++) begin
+                check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d from the phase 1 edge", i), p);
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d from the phase 1 edge", i), p);
             end
         end
         // mid phase 1
@@ -230,6 +231,7 @@ module hesfir_ctrl_tb;
                 check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d from mid phase 1", i), p);
             end
             check(add_pre_n, 1'b0, "adder precharge in phase 1", p);
+            check(add_rden, 1'b0, "adder readout enable off in phase 1", p);
             check(rd, 1'b0, "rd low in phase 1", p);
             check(in_en, 1'b1, "input let in outside test", p);
         end
@@ -239,14 +241,16 @@ module hesfir_ctrl_tb;
         if (judge) begin
             check(rd, 1'b1, "rd high in phase 2", p);
             check(add_pre_n, 1'b1, "adder precharge off in phase 2", p);
-            check(capen, 1'b1, "capture branches on until mid phase 2", p);
+            check(capen, 1'b0, "capture branches off from the phase 2 edge", p);
+            check(add_rden, 1'b1, "adder readout enable from the phase 2 edge", p);
+            for (int i = 1; i < NUM_PLATES; i++) check(plate_csel[i], 1'b0, $sformatf("csel %0d off from the phase 2 edge", i), p);
             for (int i = 0; i < NUM_PLATES; i++) begin
                 check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d", i), p);
                 check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d", i), p);
                 check(plate_pre_n[i], 1'b1, $sformatf("no precharge of plate %0d in phase 2", i), p);
             end
         end
-        // just after mid phase 2: capture branches and selects are off again
+        // just after mid phase 2: capture branches and selects are still off
         #(base + 80 - $time);
         if (judge) begin
             check(capen, 1'b0, "capture branches off after mid phase 2", p);
@@ -257,30 +261,33 @@ module hesfir_ctrl_tb;
         check_known("phase 3");
         if (judge) begin
             check(rd, 1'b0, "rd low in phase 3", p);
-            check(rden, 1'b1, "readout branches on until mid phase 3", p);
+            check(rden, 1'b0, "readout branches off from the phase 3 edge", p);
             check(add_rd, 1'b1, "adder readout in phase 3", p);
-            check(add_rden, 1'b1, "adder readout enable from mid phase 2", p);
+            check(add_rden, 1'b1, "adder readout enable in phase 3", p);
             for (int i = 0; i < NUM_PLATES; i++) begin
                 check(plate_pre_n[i], !reads_in(i, p), $sformatf("precharge of plate %0d", i), p);
-                check(plate_rsel[i], reads_in(i, p), $sformatf("rsel of plate %0d until mid phase 3", i), p);
                 check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d through its precharge", i), p);
             end
+            for (int i = 1; i < NUM_PLATES; i++) check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off from the phase 3 edge", i), p);
         end
         // after mid phase 3: the readout node is free, the sense line still on its plate
         #(base + 130 - $time);
         if (judge) begin
             check(rden, 1'b0, "readout branches off after mid phase 3", p);
             for (int i = 1; i < NUM_PLATES; i++) check(plate_rsel[i], 1'b0, $sformatf("rsel %0d off after mid phase 3", i), p);
+            for (int i = 0; i < NUM_PLATES; i++)
+                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d until the phase 4 edge", i), p);
         end
         // mid phase 4
         #(base + 170 - $time);
         check_known("phase 4 late");
         if (judge) begin
             check(add_rd, 1'b1, "adder readout in phase 4", p);
-            for (int i = 0; i < NUM_PLATES; i++) begin
+            check(add_rden, 1'b1, "adder readout enable until mid phase 4", p);
+            for (int i = 0; i < NUM_PLATES; i++)
                 check(plate_pre_n[i], 1'b1, $sformatf("hold of plate %0d in phase 4", i), p);
-                check(plate_sns[i], reads_in(i, p), $sformatf("sns of plate %0d until mid phase 4", i), p);
-            end
+            for (int i = 1; i < NUM_PLATES; i++)
+                check(plate_sns[i], 1'b0, $sformatf("sns %0d off from the phase 4 edge", i), p);
         end
     endtask
 

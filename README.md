@@ -29,8 +29,8 @@ that take turns on them (1, 2, 4 and 4 plates for taps 0 to 3). The plate of slo
 x[n] in phase 1 of period n and is read onto T_k in phase 2 of period n + k, so no sample is passed
 along a delay line and the plates of a tap differ only by their capacitors and switches. The adder
 integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so OUT is a pulse of width
-O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run of a19ffa0,
-extracted core: 15.98 ns at tt, 16.59 ns at ss, 10.82 ns at ff).
+O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run of 92175fc,
+extracted core: 16.37 ns at tt, 17.21 ns at ss, 11.01 ns at ff).
 
 | Cell | File | Function |
 |---|---|---|
@@ -83,21 +83,21 @@ plate on the right tap and plate, and leaves no earlier input in the baseline.
 
 Every plate's coefficient from the four rounds of `make prodtest-corners` on this version (whole
 filter on the extracted core with the controller in Icarus, OUT widths), all within 4 % of
-nominal. Plate 0 is the first plate inside hesfir_tr, the others are pool plates.
+nominal (at most 3.0 % below, b3 plate 0 at ff). Plate 0 is the first plate inside hesfir_tr, the others are pool plates.
 
 | Tap, plate | tt | ss | ff |
 |---|---|---|---|
-| b0, plate 0 | 0.2107 | 0.2127 | 0.2091 |
-| b1, plate 0 | 0.2795 | 0.2830 | 0.2754 |
-| b1, plate 1 | 0.2806 | 0.2839 | 0.2766 |
-| b2, plate 0 | 0.2792 | 0.2824 | 0.2743 |
-| b2, plate 1 | 0.2801 | 0.2833 | 0.2755 |
-| b2, plate 2 | 0.2802 | 0.2834 | 0.2755 |
-| b2, plate 3 | 0.2800 | 0.2833 | 0.2754 |
-| b3, plate 0 | 0.2081 | 0.2097 | 0.2048 |
-| b3, plate 1 | 0.2090 | 0.2104 | 0.2058 |
-| b3, plate 2 | 0.2089 | 0.2104 | 0.2057 |
-| b3, plate 3 | 0.2090 | 0.2104 | 0.2057 |
+| b0, plate 0 | 0.2082 | 0.2081 | 0.2078 |
+| b1, plate 0 | 0.2746 | 0.2743 | 0.2733 |
+| b1, plate 1 | 0.2755 | 0.2752 | 0.2744 |
+| b2, plate 0 | 0.2743 | 0.2739 | 0.2723 |
+| b2, plate 1 | 0.2753 | 0.2748 | 0.2735 |
+| b2, plate 2 | 0.2752 | 0.2747 | 0.2734 |
+| b2, plate 3 | 0.2752 | 0.2747 | 0.2734 |
+| b3, plate 0 | 0.2059 | 0.2055 | 0.2036 |
+| b3, plate 1 | 0.2066 | 0.2063 | 0.2046 |
+| b3, plate 2 | 0.2066 | 0.2062 | 0.2045 |
+| b3, plate 3 | 0.2066 | 0.2062 | 0.2045 |
 
 ## Model
 
@@ -108,7 +108,10 @@ model shows the pattern over the four slots. Jitter is the noise estimate of the
 `model` bench (benches/model_bench.py) takes every parameter from that corner's block runs: the
 block deck (benches/model_blocks.sp, written by benches/model_deck.py) runs the four tap cells with
 their pools and the adder on the real bias cells, each tap with its own input, and the noise deck
-gives the jitter. It prints notch_db and sndr_db from the fitted model and agree_ns against one
+gives the jitter. It drives every controller level through a kit buf_2, 0.2 ns after the CLK edge
+as the controller in the whole filter does, because several branch edges now fall at the start of
+a ramp and the widths depend on that delay (Design failures, "Model agreement with edges at the
+ramps' starts"). It prints notch_db and sndr_db from the fitted model and agree_ns against one
 whole-filter impulse of 30 ns on transistors at the same corner. The block deck runs at reltol
 2.5e-5 and a 0.125 ns cap, because at the whole filter's settings it places the adder's trip early
 (Design failures, "Model agreement"); `make convergence` compares it with settings four times
@@ -116,62 +119,69 @@ tighter.
 
 ## Results
 
-Every row of the specification with its figures at tt, ss and ff, from the CI run of a19ffa0
+Every row of the specification with its figures at tt, ss and ff, from the CI run of 92175fc
 (.ci/run in a fresh clone with an empty HOME; its time is in CI time under doc/). The figures come
 from the extracted core (hesfir_tr) with the other cells' schematics, from the bench named in the
 Run column; the model rows come from the model fitted to that corner's block runs. Rows at typical
 alone (supply, notch, logic, flow, production test) have one figure. The noise rows are estimates
 from .noise, as the specification asks. Everything not met is listed, with its figure and reason,
 in `signoff/pending`. The transient settings were shown to converge on the extracted core (`make
-convergence`, doc/convergence.rst): every judged figure of the corner sequence at tt and ss moves by at
-most 6 ps at settings four times tighter, and the model's block deck by at most 13 ps.
+convergence`, doc/convergence.rst, on this version): every judged figure of the corner sequence at tt
+and ss moves by at most 12.9 ps at settings four times tighter, and the model's block deck by at most
+4.2 ps.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
-| tap0_gain | 0.2016 to 0.2184 | 0.2125 | 0.2128 | 0.2111 | gain | met |
-| tap1_gain | 0.2688 to 0.2912 | 0.2849 | 0.2868 | 0.2820 | gain | met |
-| tap2_gain | 0.2688 to 0.2912 | 0.2838 | 0.2850 | 0.2802 | gain | met |
-| tap3_gain | 0.2016 to 0.2184 | 0.2114 | 0.2109 | 0.2100 | gain | met |
-| tap0_mismatch | at most 6% | 2.913 |  |  | mm | met |
-| tap1_mismatch | at most 6% | 3.483 |  |  | mm | met |
-| tap2_mismatch | at most 6% | 5.168 |  |  | mm | met |
-| tap3_mismatch | at most 6% | 2.755 |  |  | mm | met |
-| step_y0 | 13.0 to 15.0 ns | 13.99 | 14.02 | 13.79 | step | met |
-| step_y1 | 14.4 to 16.4 ns | 15.41 | 15.52 | 15.10 | step | met |
-| step_y2 | 14.4 to 16.4 ns | 15.41 | 15.47 | 15.10 | step | met |
-| step_y3 | 13.0 to 15.0 ns | 13.91 | 13.99 | 13.69 | step | met |
+| tap0_gain | 0.2016 to 0.2184 | 0.2068 | 0.2056 | 0.2073 | gain | met |
+| tap1_gain | 0.2688 to 0.2912 | 0.2746 | 0.2729 | 0.2747 | gain | met |
+| tap2_gain | 0.2688 to 0.2912 | 0.2733 | 0.2730 | 0.2725 | gain | met |
+| tap3_gain | 0.2016 to 0.2184 | 0.2059 | 0.2052 | 0.2052 | gain | met |
+| tap0_mismatch | at most 6% | 1.704 |  |  | mm | met |
+| tap1_mismatch | at most 6% | 0.09531 |  |  | mm | met |
+| tap2_mismatch | at most 6% | 1.280 |  |  | mm | met above, -6.14 below (pending) |
+| tap3_mismatch | at most 6% | -0.2039 |  |  | mm | met above, -6.52 below (pending) |
+| step_y0 | 13.0 to 15.0 ns | 13.70 | 13.88 | 13.63 | step | met |
+| step_y1 | 14.4 to 16.4 ns | 14.99 | 15.22 | 14.90 | step | met |
+| step_y2 | 14.4 to 16.4 ns | 15.00 | 15.22 | 14.90 | step | met |
+| step_y3 | 13.0 to 15.0 ns | 13.63 | 13.89 | 13.53 | step | met |
 | noise | at most 80 ps | 54.56 | 67.19 | 47.25 | noise | met |
 | noise_stretch | at most 40 ps | 54.56 | 67.19 | 47.25 | noise | missed (stretch) |
-| supply_current | at most 260 uA | 250.9 |  |  | supply | met |
-| tout_width | at most 0.2 ns | 0.01410 | 0.1803 | 0.05263 | tout | met |
-| notch_transistors | at least 25 dB | 45.54 |  |  | notchtr | met |
-| dc_gain | 0.9408 to 1.0192 | 0.9885 | 0.9925 | 0.9794 | dcgain | met |
+| supply_current | at most 260 uA | 244.6 |  |  | supply | met |
+| tout_width | at most 0.2 ns | 0.01397 | 0.1803 | 0.05263 | tout | met |
+| notch_transistors | at least 25 dB | 53.06 |  |  | notchtr | met |
+| dc_gain | 0.9408 to 1.0192 | 0.9600 | 0.9608 | 0.9581 | dcgain | met |
 | loop_phase_margin | at least 45 deg | 80.56 | 69.51 | 84.34 | loop | met |
 | loop_startup | at most 20 us | 1.930 | 1.568 | 2.450 | startup | met |
-| model_notch | at least 30 dB | 64.23 | 55.25 | 62.14 | model | met |
-| model_agreement | at most 0.3 ns | 0.09905 | 0.08658 | 0.1022 | model | met |
-| sndr | at least 40 dB | 40.04 | 42.56 | 41.17 | model | met (stretch) |
+| model_notch | at least 30 dB | 60.16 | 57.31 | 57.65 | model | met |
+| model_agreement | at most 0.3 ns | 0.07077 | 0.04929 | 0.09597 | model | met |
+| sndr | at least 40 dB | 45.16 | 44.40 | 45.10 | model | met (stretch) |
 | logic_bench | at most 0 | 0 |  |  | ctrlsim | met |
 | logic_reset | at most 0 | 0 |  |  | ctrlsim | met |
 | flow_violations | at most 0 | 0 |  |  | flow | met |
-| flow_setup | at least 0 ns | 0.7242 |  |  | flow | met |
-| flow_hold | at least 0 ns | 0.1099 |  |  | flow | met |
-| pattern_mismatch | at most 80 ps | 95.83 |  |  | mm | missed (pending) |
-| step_return | at most 20 ps | 4.730 | 4.260 | 5.420 | step | met |
-| prodtest_b0 | 0.2016 to 0.2184 | 0.2089 |  |  | prodtest | met |
-| prodtest_b1 | 0.2688 to 0.2912 | 0.2807 |  |  | prodtest | met |
-| prodtest_b2 | 0.2688 to 0.2912 | 0.2801 |  |  | prodtest | met |
-| prodtest_b3 | 0.2016 to 0.2184 | 0.2090 |  |  | prodtest | met |
-| model_notch_tt | at least 30 dB | 64.23 |  |  | model | met |
+| flow_setup | at least 0 ns | 0.7398 |  |  | flow | met |
+| flow_hold | at least 0 ns | 0.1065 |  |  | flow | met |
+| pattern_mismatch | at most 80 ps | 88.66 |  |  | mm | missed (pending) |
+| step_return | at most 20 ps | 4.250 | 1.520 | 4.630 | step | met |
+| gain_linearity | at most 60 ps | 20.51 | 35.02 | 31.52 | gain | met |
+| prodtest_b0 | 0.2016 to 0.2184 | 0.2065 |  |  | prodtest | met |
+| prodtest_b1 | 0.2688 to 0.2912 | 0.2756 |  |  | prodtest | met |
+| prodtest_b2 | 0.2688 to 0.2912 | 0.2753 |  |  | prodtest | met |
+| prodtest_b3 | 0.2016 to 0.2184 | 0.2066 |  |  | prodtest | met |
+| model_notch_tt | at least 30 dB | 60.16 |  |  | model | met |
 
-step_return, pattern_mismatch, model_notch_tt and the prodtest rows are the project's own. The
-gain, step, dcgain and tout rows come from one run of the corner sequence a corner. The tap
-mismatch figure is the mean plus three sample standard deviations of the tap's gain error over the
-20 samples, as signoff judges it (the mean less three reaches -3.94 %, tap 3). pattern_mismatch
-takes, in each sample, the rms of the output widths over the four pool slots at 0 and at 40 ns
-input, the larger of the two root-sum-square with that sample's noise estimate: 6.4 to 24.8 ps at
-zero input and 15.6 to 78.5 ps at 40 ns, with noise estimates of 50.0 to 66.7 ps, so 9 of the 20
-exceed 80 ps (worst 95.8 ps, sample 4).
+step_return, gain_linearity, pattern_mismatch, model_notch_tt and the prodtest rows are the
+project's own. The gain, step, dcgain, tout and gain_linearity rows come from one run of the corner
+sequence a corner; gain_linearity is the rms of its outputs about the least-squares taps and
+offset, over inputs from 0 to 40 ns at most 5 ns apart. The tap mismatch figure is the mean plus
+three sample standard deviations of the tap's gain error over the 20 samples, as signoff judges it
+against the specification's row, whose locked limit is a bound above. Read as a bound on the error's size, it is
+missed below: the mean less three reaches -4.73, -5.14, -6.14 and -6.52 % on taps 0 to 3, because
+the taps now sit 1.3 to 2.7 % below nominal at every corner (the gain rows), and this stands in
+`signoff/pending` as tap_mismatch_below. pattern_mismatch takes, in each sample, the rms of the
+output widths over the four pool slots at 0 and at 40 ns input, the larger of the two
+root-sum-square with that sample's noise estimate: 8.4 to 25.0 ps at zero input and 15.0 to
+69.5 ps at 40 ns, with noise estimates of 50.0 to 66.7 ps, so 5 of the 20 exceed 80 ps (worst
+88.7 ps, sample 4).
 
 ## Drawn core
 
