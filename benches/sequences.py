@@ -82,10 +82,21 @@ class ToutBench(Bench):
 @dataclass
 class SupplyBench(Bench):
     average_periods: list = field(default_factory=list)
+    blocks: dict = field(default_factory=dict)      # block: pattern of the instance names on its VDD
+
+    @property
+    def parts(self):
+        """Every draw on the supply: the blocks, and the reference current source."""
+        return [*self.blocks, "ref"]
 
 
 def supply_bench():
-    return SupplyBench("supply", [0.0] + [20.0] * 7, [], "20 ns input held", average_periods=[4, 5, 6, 7], top="hesfir")
+    # The input gate and the two readout buffers in hesfir_core count as glue. Each tap cell comes
+    # with its pool plates.
+    blocks = {"bias": r"xbias", "cmpbias": r"xcmpbias", "taps": r"xtr\d+|xplate\d+_\d+", "add": r"xadd",
+              "tout": r"xtout", "glue": r"xgatein|xbufrd|xbufard", "ctrl": r"xctrl"}
+    return SupplyBench("supply", [0.0] + [20.0] * 7, [], "20 ns input held", average_periods=[4, 5, 6, 7],
+                       top="hesfir", blocks=blocks)
 
 
 @dataclass

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the whole-filter bench decks benches/NAME.sp from the sequences in benches/sequences.py."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import sequences  # noqa: E402
 from sequences import start_ns  # noqa: E402
 
 EDGE_NS = 0.2
+NETLIST = ROOT / "cells" / "hesfir.spice"
 
 # Transient settings. On the first cut a comparator trip that fell between breakpoints was stepped over
 # and moved widths by up to 1.8 ns; on the pooled plates these settings agree with tighter ones
@@ -69,23 +71,136 @@ def frame(bench):
     return pwl("frame", "frame", points)
 
 
+class SplitError(Exception):
+    pass
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of a netlist, continuation lines joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+def is_vdd(node):
+    return node.lower() == "vdd"
+
+
+def wrapped(words, width=100):
+    lines = [words[0]]
+    for word in words[1:]:
+        if len(lines[-1]) + 1 + len(word) > width:
+            lines.append("+")
+        lines[-1] += " " + word
+    return lines
+
+
+def split_cell(cells, name, blocks, written, done=None):
+    """Writes split_NAME, a copy of subcircuit NAME with VDD_<block> in place of VDD; returns its blocks in order."""
+    done = {} if done is None else done
+    if name.lower() in done:
+        return done[name.lower()]
+    ports, elements = cells[name.lower()]
+    used, body = set(), []
+    for words in elements:
+        instance, nodes = words[0], words[1:]
+        if instance[0].lower() == "x" and words[-1].lower() in cells:
+            inner = split_cell(cells, words[-1], blocks, written, done)
+            inner_ports = cells[words[-1].lower()][0]
+            if len(inner_ports) != len(words) - 2:
+                raise SplitError(f"{instance} in {name} has {len(words) - 2} nodes for {words[-1]}'s {len(inner_ports)} ports")
+            nodes = []
+            for port, node in zip(inner_ports, words[1:-1]):
+                if is_vdd(port) != is_vdd(node):
+                    raise SplitError(f"{instance} in {name} joins {node} to {words[-1]}'s port {port}")
+                nodes += [f"VDD_{block.upper()}" for block in inner] if is_vdd(port) else [node]
+            nodes.append(f"split_{words[-1]}")
+            used.update(inner)
+        elif any(map(is_vdd, nodes)):
+            if instance[0].lower() != "x":
+                raise SplitError(f"{instance} in {name} is a device on VDD, in no block")
+            block = [block for block, pattern in blocks.items() if re.fullmatch(pattern, instance, re.I)]
+            if len(block) != 1:
+                raise SplitError(f"{instance} in {name} is on VDD and in {len(block) or 'no'} blocks")
+            nodes = [f"VDD_{block[0].upper()}" if is_vdd(node) else node for node in nodes]
+            used.add(block[0])
+        body += wrapped([instance, *nodes])
+    order = [block for block in blocks if block in used]
+    header = [".subckt", f"split_{name}"]
+    for port in ports:
+        header += [f"VDD_{block.upper()}" for block in order] if is_vdd(port) else [port]
+    written += wrapped(header) + body + [f".ends split_{name}", ""]
+    done[name.lower()] = order
+    return order
+
+
+def split_netlist(text, top, blocks):
+    """The top cell and the subcircuits under it as split_ copies, each block on its own VDD net."""
+    cells = subcircuits(text)
+    if top.lower() not in cells:
+        raise SplitError(f"no subcircuit {top}")
+    written = []
+    order = split_cell(cells, top, blocks, written)
+    if missing := [block for block in blocks if block not in order]:
+        raise SplitError(f"no instance on VDD in block {', '.join(missing)}")
+    return written, order
+
+
+def supply_lines(bench, order):
+    """The split copy's instance, fed from vdd through a 0 V source a part."""
+    lines = ["* every block's VDD and the reference current through a 0 V source of its own"]
+    lines += [f"vidd_{part} vdd vdd_{part} 0" for part in bench.parts]
+    lines += ["",
+              "* reference current with its source resistance",
+              "iref vdd_ref iref 10u",
+              "rref vdd_ref iref 10meg",
+              "",
+              *wrapped(["xdut", *(f"vdd_{block}" for block in order),
+                        *"0 clk frame rstn in iref out tout ten tsel0 tsel1 test".split(), f"split_{bench.top}"])]
+    return lines
+
+
 def deck(bench, setting="ci"):
     stop = start_ns(bench.periods)
     about = bench.about if setting == "ci" else f"{bench.about}, {SETTINGS[setting]['about']}"
     lines = [f"hesfir whole filter: {about}",
-             "* generated by scripts/make_benches.py from benches/sequences.py; do not edit",
-             ".include cells/hesfir.spice",
-             "",
-             "vdd vdd 0 {vdd}",
-             "",
-             "* clock, frame and reset through 500 ohm with 0.2 ns edges",
-             "vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n 24.8n 50n)",
-             "rclk clk_s clk 500",
-             *frame(bench),
-             f"vrstn rstn_s 0 PWL(0 0 {sequences.RESET_RELEASE_NS}n 0 {sequences.RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
-             "rrstn rstn_s rstn 500",
-             "",
-             "* input pulses"]
+             "* generated by scripts/make_benches.py from benches/sequences.py; do not edit"]
+    if isinstance(bench, sequences.SupplyBench):
+        split, order = split_netlist(NETLIST.read_text(), bench.top, bench.blocks)
+        lines += ["",
+                  f"* {bench.top} and the subcircuits under it in cells/hesfir.spice, copied by the generator as",
+                  "* split_ cells with one VDD net a block, so that each block's current can be measured.",
+                  "* The product keeps one VDD.",
+                  *split]
+    else:
+        lines += [".include cells/hesfir.spice", ""]
+    lines += ["vdd vdd 0 {vdd}",
+              "",
+              "* clock, frame and reset through 500 ohm with 0.2 ns edges",
+              "vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n 24.8n 50n)",
+              "rclk clk_s clk 500",
+              *frame(bench),
+              f"vrstn rstn_s 0 PWL(0 0 {sequences.RESET_RELEASE_NS}n 0 {sequences.RESET_RELEASE_NS + EDGE_NS}n {{vdd}})",
+              "rrstn rstn_s rstn 500",
+              "",
+              "* input pulses"]
     lines += pwl("in", "in", pulse_train(bench.inputs, sequences.IN_DELAY_NS))
     lines += ["", "* test controls"]
     if isinstance(bench, sequences.ToutBench):
@@ -102,13 +217,16 @@ def deck(bench, setting="ci"):
         lines += pwl("test", "test", levels([0, 1], [0.0, bench.test_rise_ns]))
     else:
         lines += ["vtest test_s 0 0", "rtest test_s test 500"]
-    lines += ["",
-              "* reference current with its source resistance",
-              "iref vdd iref 10u",
-              "rref vdd iref 10meg",
-              "",
-              f"xdut vdd 0 clk frame rstn in iref out tout ten tsel0 tsel1 test {bench.top}",
-              "cout out 0 100f",
+    if isinstance(bench, sequences.SupplyBench):
+        lines += ["", *supply_lines(bench, order)]
+    else:
+        lines += ["",
+                  "* reference current with its source resistance",
+                  "iref vdd iref 10u",
+                  "rref vdd iref 10meg",
+                  "",
+                  f"xdut vdd 0 clk frame rstn in iref out tout ten tsel0 tsel1 test {bench.top}"]
+    lines += ["cout out 0 100f",
               "ctout tout 0 2p",
               ""]
 
@@ -136,10 +254,13 @@ def deck(bench, setting="ci"):
         saves += ["v(tout)"]
         measures += [width(f"tout{p}", "tout", p, 45) for p in bench.tap_lines]
     if isinstance(bench, sequences.SupplyBench):
-        saves += ["i(vdd)"]
+        saves += ["i(vdd)"] + [f"i(vidd_{part})" for part in bench.parts]
         first, last = bench.average_periods[0], bench.average_periods[-1] + 1
-        measures += [f".meas tran iavg AVG i(vdd) FROM={start_ns(first):.1f}n TO={start_ns(last):.1f}n",
-                     ".meas tran idd_ua param='-iavg*1e6'"]
+        window = f"FROM={start_ns(first):.1f}n TO={start_ns(last):.1f}n"
+        measures += [f".meas tran iavg AVG i(vdd) {window}", ".meas tran idd_ua param='-iavg*1e6'"]
+        for part in bench.parts:
+            measures += [f".meas tran iavg_{part} AVG i(vidd_{part}) {window}",
+                         f".meas tran idd_{part}_ua param='iavg_{part}*1e6'"]
 
     control = []
     if isinstance(bench, sequences.HandoverBench):

@@ -229,8 +229,13 @@ sequence (benches/seq.py): the first of them at a corner simulates it in build/s
 named by a hash of everything the run reads (deck, corner, netlists, controller model and
 settings), and the others wait for its lock and read its log, so a changed cell or corner gets a
 run of its own. `rm -rf build/seq` clears them. The `supply` bench runs the
-controller's transistors (top level `hesfir`). ngspice lowercases the path in d_cosim's sim_args,
-so the project must lie on a path without capitals; the build stops with a message otherwise.
+controller's transistors, in a copy of `hesfir` and `hesfir_core` that the deck writer puts into
+the deck (`split_hesfir`) with each block on its own VDD net. Every block and the reference
+current are fed from the one supply through a 0 V source of their own, so the bench prints each
+block's current (`idd_bias_ua`, `idd_taps_ua` and so on) beside the total `idd_ua`, and
+benches/supply_parts.py fails the run when the parts do not add up to the total within 0.05 uA.
+ngspice lowercases the path in d_cosim's sim_args, so the project must lie on a path without
+capitals; the build stops with a message otherwise.
 
 ## Use
 
