@@ -77,8 +77,49 @@ define weight(f, t) (f lt 4.25/t)*(sin(pi*f*t)/(pi*f))^2 + (f ge 4.25/t)*0.5/(pi
 * integral on the 20-a-decade grid, trapezoids in log f
 define logint(y, f) 2.302585093/20*(mean(y*f)*length(f) - (y[0]*f[0] + y[length(f)-1]*f[length(f)-1])/2)
 
+* compared plates held at their own trip
+* Mismatch moves a comparator's trip by several mV, and held at VDD/2 its first stage can sit on
+* a flat part of its transfer, which overstates the input-referred noise many times. So each
+* compared plate is held where its first stage sits at VDD/2, as the replica holds its own, found
+* by halving a 200 mV interval twelve times.
+op
+setplot const
+let halfv = op1.v(vdd)/2
+let lo_tr = halfv - 0.1
+let hi_tr = halfv + 0.1
+let lo_add = halfv - 0.1
+let hi_add = halfv + 0.1
+repeat 12
+  let mid_tr = (lo_tr + hi_tr)/2
+  let mid_add = (lo_add + hi_add)/2
+  alter vtrc dc = $&mid_tr
+  alter vadi dc = $&mid_add
+  op
+  let o1tr = v(xtrc.o1)
+  let o1add = v(xadi.o1)
+  set trial = $curplot
+  setplot const
+  let up_tr = {$trial}.o1tr gt halfv
+  let up_add = {$trial}.o1add gt halfv
+  let lo_tr = lo_tr + up_tr*(mid_tr - lo_tr)
+  let hi_tr = hi_tr + (1 - up_tr)*(mid_tr - hi_tr)
+  let lo_add = lo_add + up_add*(mid_add - lo_add)
+  let hi_add = hi_add + (1 - up_add)*(mid_add - hi_add)
+  destroy $trial
+end
+let trip_tr = (lo_tr + hi_tr)/2
+let trip_add = (lo_add + hi_add)/2
+alter vtrc dc = $&trip_tr
+alter vadi dc = $&trip_add
+let trip_tr_mv = (trip_tr - halfv)*1e3
+let trip_add_mv = (trip_add - halfv)*1e3
+print trip_tr_mv trip_add_mv
+
 * branch currents and plate capacitances
 op
+set currents = $curplot
+let o1tr_mv = (v(xtrc.o1) - v(vdd)/2)*1e3
+let o1add_mv = (v(xadi.o1) - v(vdd)/2)*1e3
 let itr_read = abs(i(vtrr))
 let itr_cap3 = abs(i(vtrc))
 let itr_cap4 = abs(i(vtrw))
@@ -86,17 +127,21 @@ let iadd_read = abs(i(vadr))
 let iadd_in = abs(i(vadi))
 let half = v(vdd)/2
 ac lin 1 1meg 1meg
+set capacitances = $curplot
 let ctr = abs(imag(i(vtrr)))/(2*pi*1meg)
 let cadd = abs(imag(i(vadr)))/(2*pi*1meg)
 setplot const
-let itr_read = op1.itr_read
-let itr_cap3 = op1.itr_cap3
-let itr_cap4 = op1.itr_cap4
-let iadd_read = op1.iadd_read
-let iadd_in = op1.iadd_in
-let half = op1.half
-let ctr = ac1.ctr
-let cadd = ac1.cadd
+let itr_read = {$currents}.itr_read
+let itr_cap3 = {$currents}.itr_cap3
+let itr_cap4 = {$currents}.itr_cap4
+let iadd_read = {$currents}.iadd_read
+let iadd_in = {$currents}.iadd_in
+let half = {$currents}.half
+let ctr = {$capacitances}.ctr
+let cadd = {$capacitances}.cadd
+let o1tr_mv = {$currents}.o1tr_mv
+let o1add_mv = {$currents}.o1add_mv
+print o1tr_mv o1add_mv
 
 * ramp times at 40 ns input
 * A tap's readout ramp runs from its capture level to VDD/2, and the adder's input branches
@@ -150,20 +195,24 @@ let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
 let v2tr_cmp = logint(onoise_spectrum^2, frequency)*gain2
 let vctl2 = ({$tr_all}.onoise_spectrum^2 - onoise_spectrum^2)*gain2
 let v2tr_vctl = logint(vctl2, frequency)
-
-* VCTL share at the adder's trip
-* The tap comparators trip a ramp time after RD rises in phase 2, the adder's a ramp time
-* after phase 3 starts. The covariance over that lag tells how much of the common trip shift
-* cancels between the taps and the adder.
-let lag = 50n + tadd - (ttr3 + ttr4)/2
-let v2vctl_lag = logint(vctl2*cos(2*pi*frequency*lag)*(frequency lt 4.25/lag), frequency)
-print v2tr_cmp v2tr_vctl v2vctl_lag
+set tr_vctl = $curplot
+print v2tr_cmp v2tr_vctl
 noise v(xadi.o1) vadi dec 20 1 100g
 setplot previous
 let gain2 = (inoise_spectrum[0]/onoise_spectrum[0])^2
 let v2add_cmp = logint(onoise_spectrum^2, frequency)*gain2
-let v2add_vctl = logint(({$add_all}.onoise_spectrum^2 - onoise_spectrum^2)*gain2, frequency)
-print v2add_cmp v2add_vctl
+let vctl2 = ({$add_all}.onoise_spectrum^2 - onoise_spectrum^2)*gain2
+let v2add_vctl = logint(vctl2, frequency)
+
+* VCTL share at the adder's trip
+* The tap comparators trip a ramp time after RD rises in phase 2, the adder's a ramp time
+* after phase 3 starts. The covariance over that lag tells how much of the common trip shift
+* cancels between the taps and the adder. Both shifts come from the one VCTL, so their cross
+* spectrum is the geometric mean of their own, which mismatch makes unequal.
+let lag = 50n + tadd - (ttr3 + ttr4)/2
+let cross = sqrt(abs({$tr_vctl}.vctl2*vctl2))
+let v2vctl_lag = logint(cross*cos(2*pi*frequency*lag)*(frequency lt 4.25/lag), frequency)
+print v2add_cmp v2add_vctl v2vctl_lag
 alter cquiet = 1e-18
 
 * divider noise at the replica input, about 60 nV/sqrt(Hz) from 226 kohm

@@ -15,7 +15,13 @@ NEEDED = (
     "q2tr_read3", "q2tr_read4", "q2tr_cap3", "q2tr_cap4",
     "q2add_read", "q2add_in3", "q2add_in4",
     "v2tr_cmp", "v2add_cmp", "v2tr_vctl", "v2add_vctl", "v2vctl_lag",
+    "trip_tr_mv", "trip_add_mv", "o1tr_mv", "o1add_mv",
 )
+SIGNED = ("v2vctl_lag", "trip_tr_mv", "trip_add_mv", "o1tr_mv", "o1add_mv")
+
+# a compared plate held off its trip leaves the first stage on a flat part of its transfer
+TRIP_RANGE_MV = 95
+O1_OFF_MV = 20
 
 
 class BadLog(Exception):
@@ -36,8 +42,8 @@ def read_figures(text):
             number = float(found[name])
         except ValueError:
             raise BadLog(f"{name} = {found[name]} is not a number") from None
-        # the covariance over the lag may be negative, every other figure is a size or a power
-        if not math.isfinite(number) or (number < 0 and name != "v2vctl_lag"):
+        # the covariance over the lag and the trip offsets may be negative, the rest are sizes or powers
+        if not math.isfinite(number) or (number < 0 and name not in SIGNED):
             raise BadLog(f"{name} = {found[name]} is not a finite positive number")
         figures[name] = number
     return figures
@@ -56,6 +62,12 @@ def check_setup(f):
     for name in ("ttr3", "ttr4", "tadd"):
         if f[name] <= 0:
             raise BadLog(f"{name} is not a positive ramp time")
+    for name in ("trip_tr_mv", "trip_add_mv"):
+        if abs(f[name]) > TRIP_RANGE_MV:
+            raise BadLog(f"{name} = {f[name]:.3g} mV: the trip search ran to the end of its interval")
+    for name in ("o1tr_mv", "o1add_mv"):
+        if abs(f[name]) > O1_OFF_MV:
+            raise BadLog(f"{name} = {f[name]:.3g} mV: the compared plate is not held at its trip")
 
 
 def estimate(f):

@@ -39,10 +39,14 @@ xdump VDD GD D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 .ends hesfir_add_steer
 
 * one comparator first-stage slice, the tap comparator's first stage starved by VCTL
-.subckt hesfir_add_slice VDD VSS VCTL IN O1
+* After the trip the plate rests just below VDD/2 until the precharge, so ARM opens the slice's
+* current path there. The switch sits above the starved source, where its drop leaves the source's
+* gate-source voltage and so the trip point alone.
+.subckt hesfir_add_slice VDD VSS VCTL IN O1 ARM
 xmp1 O1 IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ as in hesfir_tr
 xmn1 O1 IN NS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in hesfir_tr
-xmns NS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in hesfir_tr
+xarm NS ARM NSW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 mV at 8 uA, 1 mV of trip shift at tt
+xmns NSW VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in hesfir_tr
 .ends hesfir_add_slice
 
 .subckt hesfir_add VDD VSS VBN VBC VCTL T0 T1 T2 T3 INEN RDEN RD PRE_N OUT
@@ -144,18 +148,22 @@ xurh VSS VBN CGR DR hesfir_add_unit
 xuri VSS VBN CGR DR hesfir_add_unit
 xurj VSS VBN CGR DR hesfir_add_unit
 
-* comparator first stage, eight slices in parallel
+* comparator first stage, twelve slices in parallel
 * The plate crosses the trip at only about 8 V/us, so the first stage's noise is shared out
-* over eight slices. Each slice copies the tap comparator's first stage exactly, which keeps
+* over twelve slices. They draw current only while the plate is near the trip and untripped. Each slice copies the tap comparator's first stage exactly, which keeps
 * the trip point on the one replica that sets VCTL.
-xslicea VDD VSS VCTL PLATE O1 hesfir_add_slice
-xsliceb VDD VSS VCTL PLATE O1 hesfir_add_slice
-xslicec VDD VSS VCTL PLATE O1 hesfir_add_slice
-xsliced VDD VSS VCTL PLATE O1 hesfir_add_slice
-xslicee VDD VSS VCTL PLATE O1 hesfir_add_slice
-xslicef VDD VSS VCTL PLATE O1 hesfir_add_slice
-xsliceg VDD VSS VCTL PLATE O1 hesfir_add_slice
-xsliceh VDD VSS VCTL PLATE O1 hesfir_add_slice
+xslicea VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xsliceb VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicec VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xsliced VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicee VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicef VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xsliceg VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xsliceh VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicei VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicej VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicek VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
+xslicel VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
 
 * first-stage band limit
 * Each fF on O1 narrows the noise band and adds trip delay, most at ss. Keep the O1 time
@@ -164,6 +172,8 @@ xcbanda O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of 
 xcbandb O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
 xcbandc O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
 xcbandd O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
+xcbande O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
+xcbandf O1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF for each pair of slices
 
 * two inverters
 xo2p O2 O1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on O1
@@ -196,11 +206,25 @@ xreadn2 READS Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xoutp OUT READ_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 fF in about 0.2 ns
 xoutn OUT READ_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 100 fF in about 0.2 ns
 
-* bias decoupling, about 2 pF each
+* bias decoupling, 8 pF on VBN and 2 pF on VBC
+* The readout branch carries the bias reference's noise on VBN through its whole ramp, so VBN gets
+* four times the capacitance, which narrows that noise's band.
 xdcn0 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn3 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn4 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn5 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn6 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn7 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn8 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn9 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn10 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn11 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn12 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn13 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn14 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
+xdcn15 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcc0 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V
 xdcc1 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V
 xdcc2 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V

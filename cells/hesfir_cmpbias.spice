@@ -23,7 +23,7 @@ xts tails VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.5
 xtc tail VBC tails VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ TR unit cascode
 
 * input pair and current steal
-* The pair gets only 2 of 10 equal shares of the tail and the rest goes to VDD,
+* The pair gets only 2 of 18 equal shares of the tail and the rest goes to VDD,
 * so its transconductance is low and a moderate capacitor sets the loop bandwidth.
 * The steal sits on mid, not O1, to keep the replica output lightly loaded.
 xia ead O1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long: headroom at 0.81 V common mode, low DIBL offset
@@ -36,6 +36,14 @@ xid4 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xid5 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
 xid6 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
 xid7 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid8 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid9 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid10 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid11 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid12 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid13 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid14 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
+xid15 VDD mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal share of the tail
 
 * mirror load
 xpa ead ead VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short enough to keep the mirror pole near 20 MHz
@@ -48,9 +56,20 @@ xpb VCTL ead VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 xsu VDD O1 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, keeps the load on O1 small
 
 * compensation
-xcc0 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF, 11.6 pF in all puts the loop near 2 MHz at ss
-xcc1 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF, 11.6 pF in all puts the loop near 2 MHz at ss
-xcc2 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF, 11.6 pF in all puts the loop near 2 MHz at ss
-xcc3 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF, 11.6 pF in all puts the loop near 2 MHz at ss
+* VCTL carries the replica's flicker noise up to the loop bandwidth. Noise slower than the 100 ns
+* between the taps' trips and the adder's trip largely cancels in the output, faster noise does not,
+* so 35 pF and the diluted pair put the loop well below 1 MHz.
+xcc0 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc1 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc2 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc3 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc4 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc5 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc6 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc7 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc8 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc9 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc10 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc11 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 
 .ends hesfir_cmpbias

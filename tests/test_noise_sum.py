@@ -31,6 +31,7 @@ def figures(**changes):
         "q2add_in3": charge2(15, ADD_CURRENT) / 4, "q2add_in4": charge2(15, ADD_CURRENT) / 4,
         "v2tr_cmp": (12e-12 * 30e6) ** 2, "v2add_cmp": (60e-12 * 8.5e6) ** 2,
         "v2tr_vctl": 0.0, "v2add_vctl": 0.0, "v2vctl_lag": 0.0,
+        "trip_tr_mv": -3.5, "trip_add_mv": 12.0, "o1tr_mv": 0.3, "o1add_mv": -0.2,
     }
     values.update(changes)
     return values
@@ -102,3 +103,30 @@ def test_garbled_number_fails(tmp_path, garble):
 def test_readout_left_on_its_dump_fails(tmp_path):
     result = run(tmp_path, log_text(figures(itr_read=3.7e-11)))
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("name", ["trip_tr_mv", "trip_add_mv"])
+@pytest.mark.parametrize("offset", [99.9, -99.9])
+def test_trip_search_at_its_end_fails(tmp_path, name, offset):
+    result = run(tmp_path, log_text(figures(**{name: offset})))
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+@pytest.mark.parametrize("name", ["o1tr_mv", "o1add_mv"])
+@pytest.mark.parametrize("offset", [45.0, -45.0])
+def test_plate_held_off_its_trip_fails(tmp_path, name, offset):
+    result = run(tmp_path, log_text(figures(**{name: offset})))
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_trip_offsets_of_either_sign_pass(tmp_path):
+    result = run(tmp_path, log_text(figures(trip_tr_mv=52.8, trip_add_mv=-19.7, o1tr_mv=-0.3, o1add_mv=0.15)))
+    assert result.returncode == 0, result.stderr
+
+
+def test_missing_trip_fails(tmp_path):
+    result = run(tmp_path, log_text(figures(), skip=("trip_add_mv",)))
+    assert result.returncode != 0
+    assert "trip_add_mv" in result.stderr
