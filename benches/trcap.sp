@@ -15,70 +15,91 @@ rref vdd iref 10Meg
 xbias vdd 0 iref vbn vbc hesfir_bias
 xcmpbias vdd 0 vbn vbc vctl vctl hesfir_cmpbias
 
-* branch timing, 200 ns period from 200 ns
+* branch timing, 200 ns period from 100 ns
 * CAPEN from 25 ns before phase 1 to the phase 2 edge, RDEN from the phase 1 edge to the phase 3
 * edge, RD through phase 2.
-vcap cap_drive 0 pulse(0 {vdd} {175n-edge/2} {edge} {edge} {75n-edge} 200n)
+vcap cap_drive 0 pulse(0 {vdd} {75n-edge/2} {edge} {edge} {75n-edge} 200n)
 rcap cap_drive capen 500
-vrden rden_drive 0 pulse(0 {vdd} {200n-edge/2} {edge} {edge} {100n-edge} 200n)
+vrden rden_drive 0 pulse(0 {vdd} {100n-edge/2} {edge} {edge} {100n-edge} 200n)
 rrden rden_drive rden 500
-vrd rd_drive 0 pulse(0 {vdd} {250n-edge/2} {edge} {edge} {50n-edge} 200n)
+vrd rd_drive 0 pulse(0 {vdd} {150n-edge/2} {edge} {edge} {50n-edge} 200n)
 rrd rd_drive rd 500
 
-* plate timing, a pool of 4 read one period after capture
-* Plate i captures in periods i and i + 4 and is read in the next period: RSEL as RDEN, SNS from
-* the phase 1 edge to the phase 4 edge, PRE_N low in phase 3. Until 150 ns every plate
-* precharges on the sense line, and plate 3 stands for the one read in period 0.
+* plate timing, each plate read one period after its capture
+* A capturing plate has CSEL from 25 ns before phase 1 to the phase 2 edge. In the next period it
+* is read with RSEL as RDEN, SNS from the phase 1 edge to the phase 4 edge and PRE_N low in phase 3.
+* Until 50 ns every plate precharges on the sense line, and plate 0 stands for the plate read in
+* period 0.
+*
+* period  capture                 read
+*   0     plate 1, 0              plate 0
+*   1     plate 0, 40 ns          plate 1
+*   2     plate 2, 20 ns          plate 0: w40
+*   3     plate 0, 0              plate 2: w20
+*   4     plate 3, 0              plate 0: w0, trip delay
+*   5     plate 0, 0.5 ns         plate 3
+*   6     plate 1, 0              plate 0: w0p5
+*   7     plate 0, 1 ns           plate 1
+*   8     plate 2, 0              plate 0: w1
+*   9     plate 0, 2 ns           plate 2
+*  10     plate 3, 0              plate 0: w2
+*  11     plate 1, 0, W4 high     plate 3
+*  12     plate 2, 40 ns, W4      plate 1: w4_0
+*  13     plate 3, 0, W4          plate 2: w4_40, bias step
+*
 * plate 0
-vcsel0 csel0_drive 0 pwl(0 0 174.9n 0 175.1n {vdd} 249.9n {vdd} 250.1n 0 974.9n 0 975.1n {vdd} 1049.9n {vdd} 1050.1n 0 1774.9n 0 1775.1n {vdd} 1849.9n {vdd} 1850.1n 0)
+vcsel0 csel0_drive 0 pwl(0 0 274.9n 0 275.1n {vdd} 349.9n {vdd} 350.1n 0 674.9n 0 675.1n {vdd} 749.9n {vdd} 750.1n 0 1074.9n 0 1075.1n {vdd} 1149.9n {vdd} 1150.1n 0 1474.9n 0 1475.1n {vdd} 1549.9n {vdd} 1550.1n 0 1874.9n 0 1875.1n {vdd} 1949.9n {vdd} 1950.1n 0)
 rcsel0 csel0_drive csel0 500
-vrsel0 rsel0_drive 0 pwl(0 0 399.9n 0 400.1n {vdd} 499.9n {vdd} 500.1n 0 1199.9n 0 1200.1n {vdd} 1299.9n {vdd} 1300.1n 0)
+vrsel0 rsel0_drive 0 pwl(0 0 99.9n 0 100.1n {vdd} 199.9n {vdd} 200.1n 0 499.9n 0 500.1n {vdd} 599.9n {vdd} 600.1n 0 899.9n 0 900.1n {vdd} 999.9n {vdd} 1000.1n 0 1299.9n 0 1300.1n {vdd} 1399.9n {vdd} 1400.1n 0 1699.9n 0 1700.1n {vdd} 1799.9n {vdd} 1800.1n 0 2099.9n 0 2100.1n {vdd} 2199.9n {vdd} 2200.1n 0)
 rrsel0 rsel0_drive rsel0 500
-vsns0 sns0_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 399.9n 0 400.1n {vdd} 549.9n {vdd} 550.1n 0 1199.9n 0 1200.1n {vdd} 1349.9n {vdd} 1350.1n 0)
+vsns0 sns0_drive 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0 99.9n 0 100.1n {vdd} 249.9n {vdd} 250.1n 0 499.9n 0 500.1n {vdd} 649.9n {vdd} 650.1n 0 899.9n 0 900.1n {vdd} 1049.9n {vdd} 1050.1n 0 1299.9n 0 1300.1n {vdd} 1449.9n {vdd} 1450.1n 0 1699.9n 0 1700.1n {vdd} 1849.9n {vdd} 1850.1n 0 2099.9n 0 2100.1n {vdd} 2249.9n {vdd} 2250.1n 0)
 rsns0 sns0_drive sns0 500
-vpre0 pre0_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 499.9n {vdd} 500.1n 0 549.9n 0 550.1n {vdd} 1299.9n {vdd} 1300.1n 0 1349.9n 0 1350.1n {vdd})
+vpre0 pre0_n_drive 0 pwl(0 0 49.9n 0 50.1n {vdd} 199.9n {vdd} 200.1n 0 249.9n 0 250.1n {vdd} 599.9n {vdd} 600.1n 0 649.9n 0 650.1n {vdd} 999.9n {vdd} 1000.1n 0 1049.9n 0 1050.1n {vdd} 1399.9n {vdd} 1400.1n 0 1449.9n 0 1450.1n {vdd} 1799.9n {vdd} 1800.1n 0 1849.9n 0 1850.1n {vdd} 2199.9n {vdd} 2200.1n 0 2249.9n 0 2250.1n {vdd})
 rpre0 pre0_n_drive pre0_n 500
 * plate 1
-vcsel1 csel1_drive 0 pwl(0 0 374.9n 0 375.1n {vdd} 449.9n {vdd} 450.1n 0 1174.9n 0 1175.1n {vdd} 1249.9n {vdd} 1250.1n 0)
+vcsel1 csel1_drive 0 pwl(0 0 74.9n 0 75.1n {vdd} 149.9n {vdd} 150.1n 0 1274.9n 0 1275.1n {vdd} 1349.9n {vdd} 1350.1n 0 2274.9n 0 2275.1n {vdd} 2349.9n {vdd} 2350.1n 0)
 rcsel1 csel1_drive csel1 500
-vrsel1 rsel1_drive 0 pwl(0 0 599.9n 0 600.1n {vdd} 699.9n {vdd} 700.1n 0 1399.9n 0 1400.1n {vdd} 1499.9n {vdd} 1500.1n 0)
+vrsel1 rsel1_drive 0 pwl(0 0 299.9n 0 300.1n {vdd} 399.9n {vdd} 400.1n 0 1499.9n 0 1500.1n {vdd} 1599.9n {vdd} 1600.1n 0 2499.9n 0 2500.1n {vdd} 2599.9n {vdd} 2600.1n 0)
 rrsel1 rsel1_drive rsel1 500
-vsns1 sns1_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 599.9n 0 600.1n {vdd} 749.9n {vdd} 750.1n 0 1399.9n 0 1400.1n {vdd} 1549.9n {vdd} 1550.1n 0)
+vsns1 sns1_drive 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0 299.9n 0 300.1n {vdd} 449.9n {vdd} 450.1n 0 1499.9n 0 1500.1n {vdd} 1649.9n {vdd} 1650.1n 0 2499.9n 0 2500.1n {vdd} 2649.9n {vdd} 2650.1n 0)
 rsns1 sns1_drive sns1 500
-vpre1 pre1_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 699.9n {vdd} 700.1n 0 749.9n 0 750.1n {vdd} 1499.9n {vdd} 1500.1n 0 1549.9n 0 1550.1n {vdd})
+vpre1 pre1_n_drive 0 pwl(0 0 49.9n 0 50.1n {vdd} 399.9n {vdd} 400.1n 0 449.9n 0 450.1n {vdd} 1599.9n {vdd} 1600.1n 0 1649.9n 0 1650.1n {vdd} 2599.9n {vdd} 2600.1n 0 2649.9n 0 2650.1n {vdd})
 rpre1 pre1_n_drive pre1_n 500
 * plate 2
-vcsel2 csel2_drive 0 pwl(0 0 574.9n 0 575.1n {vdd} 649.9n {vdd} 650.1n 0 1374.9n 0 1375.1n {vdd} 1449.9n {vdd} 1450.1n 0)
+vcsel2 csel2_drive 0 pwl(0 0 474.9n 0 475.1n {vdd} 549.9n {vdd} 550.1n 0 1674.9n 0 1675.1n {vdd} 1749.9n {vdd} 1750.1n 0 2474.9n 0 2475.1n {vdd} 2549.9n {vdd} 2550.1n 0)
 rcsel2 csel2_drive csel2 500
-vrsel2 rsel2_drive 0 pwl(0 0 799.9n 0 800.1n {vdd} 899.9n {vdd} 900.1n 0 1599.9n 0 1600.1n {vdd} 1699.9n {vdd} 1700.1n 0)
+vrsel2 rsel2_drive 0 pwl(0 0 699.9n 0 700.1n {vdd} 799.9n {vdd} 800.1n 0 1899.9n 0 1900.1n {vdd} 1999.9n {vdd} 2000.1n 0 2699.9n 0 2700.1n {vdd} 2799.9n {vdd} 2800.1n 0)
 rrsel2 rsel2_drive rsel2 500
-vsns2 sns2_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 799.9n 0 800.1n {vdd} 949.9n {vdd} 950.1n 0 1599.9n 0 1600.1n {vdd} 1749.9n {vdd} 1750.1n 0)
+vsns2 sns2_drive 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0 699.9n 0 700.1n {vdd} 849.9n {vdd} 850.1n 0 1899.9n 0 1900.1n {vdd} 2049.9n {vdd} 2050.1n 0 2699.9n 0 2700.1n {vdd})
 rsns2 sns2_drive sns2 500
-vpre2 pre2_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 899.9n {vdd} 900.1n 0 949.9n 0 950.1n {vdd} 1699.9n {vdd} 1700.1n 0 1749.9n 0 1750.1n {vdd})
+vpre2 pre2_n_drive 0 pwl(0 0 49.9n 0 50.1n {vdd} 799.9n {vdd} 800.1n 0 849.9n 0 850.1n {vdd} 1999.9n {vdd} 2000.1n 0 2049.9n 0 2050.1n {vdd})
 rpre2 pre2_n_drive pre2_n 500
 * plate 3
-vcsel3 csel3_drive 0 pwl(0 0 774.9n 0 775.1n {vdd} 849.9n {vdd} 850.1n 0 1574.9n 0 1575.1n {vdd} 1649.9n {vdd} 1650.1n 0)
+vcsel3 csel3_drive 0 pwl(0 0 874.9n 0 875.1n {vdd} 949.9n {vdd} 950.1n 0 2074.9n 0 2075.1n {vdd} 2149.9n {vdd} 2150.1n 0 2674.9n 0 2675.1n {vdd} 2749.9n {vdd} 2750.1n 0)
 rcsel3 csel3_drive csel3 500
-vrsel3 rsel3_drive 0 pwl(0 0 199.9n 0 200.1n {vdd} 299.9n {vdd} 300.1n 0 999.9n 0 1000.1n {vdd} 1099.9n {vdd} 1100.1n 0 1799.9n 0 1800.1n {vdd} 1899.9n {vdd} 1900.1n 0)
+vrsel3 rsel3_drive 0 pwl(0 0 1099.9n 0 1100.1n {vdd} 1199.9n {vdd} 1200.1n 0 2299.9n 0 2300.1n {vdd} 2399.9n {vdd} 2400.1n 0)
 rrsel3 rsel3_drive rsel3 500
-vsns3 sns3_drive 0 pwl(0 {vdd} 149.9n {vdd} 150.1n 0 199.9n 0 200.1n {vdd} 349.9n {vdd} 350.1n 0 999.9n 0 1000.1n {vdd} 1149.9n {vdd} 1150.1n 0 1799.9n 0 1800.1n {vdd} 1949.9n {vdd} 1950.1n 0)
+vsns3 sns3_drive 0 pwl(0 {vdd} 49.9n {vdd} 50.1n 0 1099.9n 0 1100.1n {vdd} 1249.9n {vdd} 1250.1n 0 2299.9n 0 2300.1n {vdd} 2449.9n {vdd} 2450.1n 0)
 rsns3 sns3_drive sns3 500
-vpre3 pre3_n_drive 0 pwl(0 0 149.9n 0 150.1n {vdd} 299.9n {vdd} 300.1n 0 349.9n 0 350.1n {vdd} 1099.9n {vdd} 1100.1n 0 1149.9n 0 1150.1n {vdd} 1899.9n {vdd} 1900.1n 0 1949.9n 0 1950.1n {vdd})
+vpre3 pre3_n_drive 0 pwl(0 0 49.9n 0 50.1n {vdd} 1199.9n {vdd} 1200.1n 0 1249.9n 0 1250.1n {vdd} 2399.9n {vdd} 2400.1n 0 2449.9n 0 2450.1n {vdd})
 rpre3 pre3_n_drive pre3_n 500
 
 * input pulses 5 ns into phase 1, widths at half swing
-* Periods 0 to 5 capture 0, 0.5, 1, 2, 20 and 40 ns with W4 low, periods 6 and 7 capture 0 and
-* 40 ns with W4 high. Each is read out in the next period.
+* The bias settles over period 0, so plate 0 takes its 40 ns reference in period 1 and then 0, 0.5,
+* 1 and 2 ns every other period, and the capture charge compares one plate at one bias. With W4
+* high the fourth unit is disabled at the phase 2 edge, as that period's readout starts, which
+* moves the read by about 60 ps. Plate 0 is therefore never read in a W4 period, and the W4
+* captures come last, read with W4 high as in a tap of four units.
 vin in_drive 0 pwl(
 + 0 0
-+ {405n-edge/2} 0 {405n+edge/2} {vdd} {405.5n-edge/2} {vdd} {405.5n+edge/2} 0
-+ {605n-edge/2} 0 {605n+edge/2} {vdd} {606n-edge/2} {vdd} {606n+edge/2} 0
-+ {805n-edge/2} 0 {805n+edge/2} {vdd} {807n-edge/2} {vdd} {807n+edge/2} 0
-+ {1005n-edge/2} 0 {1005n+edge/2} {vdd} {1025n-edge/2} {vdd} {1025n+edge/2} 0
-+ {1205n-edge/2} 0 {1205n+edge/2} {vdd} {1245n-edge/2} {vdd} {1245n+edge/2} 0
-+ {1605n-edge/2} 0 {1605n+edge/2} {vdd} {1645n-edge/2} {vdd} {1645n+edge/2} 0)
++ {305n-edge/2} 0 {305n+edge/2} {vdd} {345n-edge/2} {vdd} {345n+edge/2} 0
++ {505n-edge/2} 0 {505n+edge/2} {vdd} {525n-edge/2} {vdd} {525n+edge/2} 0
++ {1105n-edge/2} 0 {1105n+edge/2} {vdd} {1105.5n-edge/2} {vdd} {1105.5n+edge/2} 0
++ {1505n-edge/2} 0 {1505n+edge/2} {vdd} {1506n-edge/2} {vdd} {1506n+edge/2} 0
++ {1905n-edge/2} 0 {1905n+edge/2} {vdd} {1907n-edge/2} {vdd} {1907n+edge/2} 0
++ {2505n-edge/2} 0 {2505n+edge/2} {vdd} {2545n-edge/2} {vdd} {2545n+edge/2} 0)
 rin in_drive in 500
-vw4 w4_drive 0 pwl(0 0 {1325n-edge/2} 0 {1325n+edge/2} {vdd})
+vw4 w4_drive 0 pwl(0 0 {2225n-edge/2} 0 {2225n+edge/2} {vdd})
 rw4 w4_drive w4 500
 
 * cell with three pool plates, buses loaded as in a tap of 4
@@ -100,42 +121,42 @@ xtout vdd 0 out low low low low low low low tout hesfir_tout
 cwire out 0 40f
 
 .save v(out) v(sense) v(xdut.pl) v(vbn) v(vbc) i(vddtr)
-.tran 0.05n 2000n
+.tran 0.05n 2800n
 
 * OUT width in each period
-.meas tran w0s trig v(out) val='vdd/2' td=440n rise=1 targ v(out) val='vdd/2' td=440n fall=1
-.meas tran w0p5s trig v(out) val='vdd/2' td=640n rise=1 targ v(out) val='vdd/2' td=640n fall=1
-.meas tran w1s trig v(out) val='vdd/2' td=840n rise=1 targ v(out) val='vdd/2' td=840n fall=1
-.meas tran w2s trig v(out) val='vdd/2' td=1040n rise=1 targ v(out) val='vdd/2' td=1040n fall=1
-.meas tran w20s trig v(out) val='vdd/2' td=1240n rise=1 targ v(out) val='vdd/2' td=1240n fall=1
-.meas tran w40s trig v(out) val='vdd/2' td=1440n rise=1 targ v(out) val='vdd/2' td=1440n fall=1
-.meas tran w4_0s trig v(out) val='vdd/2' td=1640n rise=1 targ v(out) val='vdd/2' td=1640n fall=1
-.meas tran w4_40s trig v(out) val='vdd/2' td=1840n rise=1 targ v(out) val='vdd/2' td=1840n fall=1
+.meas tran w0s trig v(out) val='vdd/2' td=940n rise=1 targ v(out) val='vdd/2' td=940n fall=1
+.meas tran w0p5s trig v(out) val='vdd/2' td=1340n rise=1 targ v(out) val='vdd/2' td=1340n fall=1
+.meas tran w1s trig v(out) val='vdd/2' td=1740n rise=1 targ v(out) val='vdd/2' td=1740n fall=1
+.meas tran w2s trig v(out) val='vdd/2' td=2140n rise=1 targ v(out) val='vdd/2' td=2140n fall=1
+.meas tran w20s trig v(out) val='vdd/2' td=740n rise=1 targ v(out) val='vdd/2' td=740n fall=1
+.meas tran w40s trig v(out) val='vdd/2' td=540n rise=1 targ v(out) val='vdd/2' td=540n fall=1
+.meas tran w4_0s trig v(out) val='vdd/2' td=2540n rise=1 targ v(out) val='vdd/2' td=2540n fall=1
+.meas tran w4_40s trig v(out) val='vdd/2' td=2740n rise=1 targ v(out) val='vdd/2' td=2740n fall=1
 
 * readout current, measured
 * With no input pulse, i(vddtr) steps by the 10-unit current when the readout branch is
 * enabled into its dump. The capture branch dumps on both sides of the step.
-.meas tran idump_cap avg i(vddtr) from=387n to=399n
-.meas tran idump_both avg i(vddtr) from=412n to=449n
+.meas tran idump_cap avg i(vddtr) from=687n to=699n
+.meas tran idump_both avg i(vddtr) from=712n to=749n
 
 * trip delay against the sense-line ramp extrapolated to VDD/2
 * The ramp stops soon after the trip, so the crossing is taken from the straight part.
-.meas tran ramp_a find v(sense) at=460n
-.meas tran ramp_b find v(sense) at=475n
-.meas tran out_fall when v(out)='vdd/2' td=460n fall=1
+.meas tran ramp_a find v(sense) at=960n
+.meas tran ramp_b find v(sense) at=975n
+.meas tran out_fall when v(out)='vdd/2' td=960n fall=1
 
-* the same against the plate read in period 1
+* the same against the plate read in period 4
 * Near VDD/2 at ss, -40 C and 1.62 V the sense switch lets the sense line lag the plate by about
 * 0.2 V, and the line catches up just before the trip, so the figure from the sense line can even
 * come out negative there.
-.meas tran plate_a find v(xdut.pl) at=460n
-.meas tran plate_b find v(xdut.pl) at=475n
+.meas tran plate_a find v(xdut.pl) at=960n
+.meas tran plate_b find v(xdut.pl) at=975n
 
 * bias at the start of capture and of readout, W4 high
-.meas tran vbn_cap find v(vbn) at=1805n
-.meas tran vbn_read find v(vbn) at=1850n
-.meas tran vbc_cap find v(vbc) at=1805n
-.meas tran vbc_read find v(vbc) at=1850n
+.meas tran vbn_cap find v(vbn) at=2705n
+.meas tran vbn_read find v(vbn) at=2750n
+.meas tran vbc_cap find v(vbc) at=2705n
+.meas tran vbc_read find v(vbc) at=2750n
 
 * figures
 .meas tran w0_ns param='1e9*w0s'
@@ -164,8 +185,8 @@ cwire out 0 40f
 .meas tran vbc_cap_mv param='1e3*vbc_cap'
 .meas tran vbc_read_mv param='1e3*vbc_read'
 .meas tran vbc_step_mv param='1e3*(vbc_read-vbc_cap)'
-.meas tran d_t_ns param='1e9*(out_fall-475n-15n*(ramp_b-vdd/2)/(ramp_a-ramp_b))'
-.meas tran d_tp_ns param='1e9*(out_fall-475n-15n*(plate_b-vdd/2)/(plate_a-plate_b))'
+.meas tran d_t_ns param='1e9*(out_fall-975n-15n*(ramp_b-vdd/2)/(ramp_a-ramp_b))'
+.meas tran d_tp_ns param='1e9*(out_fall-975n-15n*(plate_b-vdd/2)/(plate_a-plate_b))'
 .meas tran sense_lag_mv param='1e3*(ramp_b-plate_b)'
 
 .end

@@ -25,9 +25,11 @@ First review
      - high
      - Steered branches with a dump node at VDD, make-before-break switch pairs, capture charge
        budget of 3 fC.
-     - ``trcap`` (hesfir_tr alone at 0, 0.5, 1 and 2 ns, run with ``signoff sim`` at tt, ss and ff,
-       not in CI) prints the excess charge, at most 0.31 fC; ``gain`` prints each tap's intercept
-       against the zero-input width (``offsetK_ns``) in CI.
+     - ``trcap`` (hesfir_tr alone at 0, 0.5, 1 and 2 ns on one plate, run with ``signoff sim`` at
+       tt, ss and ff, not in CI) prints the excess charge. It is 4.52 fC at tt on the extracted core,
+       all from the 0.5 ns pulse, which the drawn CP is too slow to pass, and 0.08 fC on the
+       schematic (pending, see :doc:`failures`, "Capture charge error on the extracted core");
+       ``gain`` prints each tap's intercept against the zero-input width (``offsetK_ns``) in CI.
    * - 2
      - Switching kicks VBN and VBC differently in capture and readout, by tens of mV.
      - high

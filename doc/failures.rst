@@ -413,16 +413,71 @@ Cascode bias step between capture and readout
    traced yet.
 
 Capture charge error on the extracted core
-   ``trcap`` gave a capture charge error of 7.31 fC at tt and 5.1 to 9.3 fC at the crossings on the
-   extracted core (``make crossings``), against 0.3 to 1.1 fC on the schematic and the 3 fC budget.
-   Its parts are 1.2, 6.1 and 7.3 fC for the 0.5, 1 and 2 ns pulses at tt, which do not grow with the
-   pulse as a lost charge would. The bench captures 0, 0.5, 1 and 2 ns in periods 0 to 3 on four
-   different plates, the first of them in the extracted core, while the cascode bias still settles
-   (see "Outputs counted too early"), so the figure mixes plate-to-plate offsets and the settling
-   with the charge it is meant to show. The whole filter does not show a fixed capture charge of
-   that size, which would lengthen step_y0 by about 0.8 ns, because it reads 14.00 ns at tt (CI run,
-   extracted core). The bench is not yet changed to capture the short pulses on one plate after
-   the bias has settled, and the budget stays on the pending list.
+   ``trcap`` read a capture charge error of 8.31 fC at tt on the extracted core (``signoff sim``) and
+   5.8 to 10.2 fC at the crossings (``make crossings``), against 0.3 to 1.1 fC on the schematic and
+   the 3 fC budget. Its parts were 2.79, 7.56 and 8.31 fC for the 0.5, 1 and 2 ns pulses at tt. The
+   bench captured 0, 0.5, 1 and 2 ns in periods 0 to 3 on four different plates. In period 0 the
+   cascode bias is still on its way to its loaded level, and in a scratch copy of ``trcap`` with zero
+   input (tt, extracted core) a capture on the first plate in period 0 read 296 ps longer than the
+   same plate from period 2 on, which alone adds 9 fC to every part. The plates also differ at 40 ns
+   input (see "Pattern over the slots at 40 ns input"), and the 40 ns reference was read in a period
+   with W4 high.
+
+   ``trcap`` now takes every input of the figure on the core's first plate: the 40 ns reference in
+   period 1 and then 0, 0.5, 1 and 2 ns in periods 3, 5, 7 and 9, each read in the next period with
+   W4 low. A zero-input capture in period 1 reads within 5 ps of the settled width, which moves a3
+   by under 0.05 %. The W4 captures moved into a block of their own at the end (periods 11 to 13).
+   With W4 high the fourth unit is disabled at the phase 2 edge, as that period's readout starts,
+   and in scratch copies (tt, extracted core) this moved the read starting there by 57 to 84 ps, so
+   no read of the first plate may fall in a W4 period. The bench grew from 2.0 to 2.8 us of
+   simulated time. The new figures (``signoff sim``, extracted core) are below. On the schematic
+   core the worst part is 0.08 fC at tt. a3 was 0.3070 at tt before, raised mostly by the long
+   zero-input width of period 0.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 0.5 ns
+        - 1 ns
+        - 2 ns
+        - Worst
+        - a3
+      * - tt
+        - -4.52 fC
+        - -0.24 fC
+        - 0.08 fC
+        - 4.52 fC
+        - 0.2971
+      * - ss
+        - -4.51 fC
+        - -0.50 fC
+        - 0.87 fC
+        - 4.51 fC
+        - 0.2980
+      * - ff
+        - -2.88 fC
+        - -0.39 fC
+        - -0.20 fC
+        - 2.88 fC
+        - 0.2955
+
+   What is left is the 0.5 ns pulse, which the drawn core hardly captures. A scratch copy with 0.25,
+   0.5, 0.75, 1 and 1.5 ns on the first plate (tt, extracted core) read 0.25 and 0.5 ns within 0.1 ps
+   of zero input, and 0.75, 1 and 1.5 ns as 0.70, 0.97 and 1.50 ns of input. In its waveforms CP
+   rose to only 1.56 V and the plate's steering gate to 1.48 V before a 0.5 ns pulse ended, while DC
+   sat at 0.91 V. The plate's steering NMOS, whose source is DC, barely conducted, and CD had already
+   fallen far enough to turn the dump off, so the unit current came out of DC's own capacitance,
+   which dipped by 0.1 V and was refilled through the dump after the pulse. The plate came back to
+   within 0.1 mV of its level, so no charge from the steering gate or the switches stays on it, and
+   the sense line plays no part because both samples are read on the same plate in the same way.
+
+   The drawn core carries 24.9 fF of wiring on CP, where the schematic has none. In scratch copies of
+   the extracted netlist the 0.5 ns part came to about +1.4 fC with the wiring on CP and the steering
+   gate taken out, -1.4 fC with the CP NAND at twice its size, and -3.9 fC with only the bench's
+   12 fF CP bus cut to 1 fF (tt). This is "Short captures lost on the plate gate" again, brought back
+   by the drawn wiring on CP. Inputs of 1 ns and more stay within 0.9 fC. Mending it needs a faster
+   CP in the drawn core, which this change leaves alone, so the budget stays on the pending list.
 
 Mismatch bench without the pattern at 40 ns
    The pattern row first took only the zero-input widths over the four slots (29.5 ps at worst over
