@@ -616,3 +616,63 @@ Model agreement with edges at the ramps' starts
    moved the model's offset by about 0.2 ns. The block deck now drives each controller level from
    a ramp 0.2 ns after the edge through buf_2, as the filter does, and the agreement is 0.071 ns at
    tt and 0.096 ns at ff.
+
+Adder comparator current after the trip
+   The whole filter drew 244.6 uA at tt against the 260 uA row (``supply``, ``signoff sim``, extracted
+   core), 69.9 uA of it in the adder. After the trip the adder's plate rests just below VDD/2 until
+   the precharge at the next phase 1 edge, and each of the eight slices kept drawing about 8.4 uA
+   there (operating point of the noise deck at tt). Each slice now has an NMOS switch between its
+   input NMOS and its starved source, driven by the trip latch's Q_N, so the slices draw nothing from
+   the trip until RD falls at the phase 1 edge, when the precharge starts. The switch sits above the
+   starved source, so its drop leaves that device's gate-source voltage alone. Below it, the same
+   switch moved the first stage's output by 119 mV at the held trip (about 6 mV of input) at tt, and
+   above it by 23 mV (scratch noise decks, tt, schematic). With twelve slices (see "Noise over
+   mismatch samples") the filter draws 229.7 uA at tt (``supply``, ``signoff sim``).
+
+Noise over mismatch samples
+   The noise estimate was 54.6, 67.2 and 47.3 ps at tt, ss and ff (``noise``, ``signoff sim``,
+   extracted core), and 50.0 to 66.7 ps over the 20 mismatch samples of CI's seeds at tt (``noise``
+   with ``--samples 20``). A .noise breakdown by device (scratch decks, schematic and extracted core,
+   each device's density weighted as the bench weights the whole) gave these parts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output of the run
+        - Largest parts
+      * - VCTL
+        - the replica's starved source, 85 % of the power at tt and 91 % at ss, nearly all flicker;
+          the replica's PMOS 10 % and 7 %
+      * - adder first stage, VCTL held quiet
+        - the slices' starved sources, about 80 %
+      * - adder readout branch over its ramp (ss)
+        - its own unit sources 63 % (44 % thermal, 19 % flicker) and the three reference sources of
+          the bias cell on VBN 35 %
+
+   VCTL's flicker noise moves the taps' trips and the adder's trip together. The part slower than the
+   100 ns between them largely cancels in the output, and the part between that and the loop's
+   bandwidth (about 2 MHz at ss) does not, which made the VCTL part 31.4 ps at ss. The loop now has
+   35 pF on VCTL and its input pair takes 2 of 18 shares of the tail, which puts its bandwidth at
+   0.16 to 0.43 MHz (``loop``; phase margin 80.5 deg at worst, start-up 3.86 us at worst). The adder
+   has twelve slices and 8 pF on VBN. The nominal estimate is now 50.7, 58.5 and 45.3 ps at tt, ss and
+   ff (``noise``, ``signoff sim``). Four replica copies would have cut VCTL further but cost 8.4 uA
+   each at tt. A replica starved source of twice the width and length gave a trip 0.65 V off on the
+   first-stage output, and one of four unit devices in series and parallel moved it by 0.13 V, so
+   the replica keeps the exact copy. Sixteen and twenty slices gave 59.2 and 59.3 ps at ss against
+   59.5 with twelve, because each slice's input capacitance carries its own noise into the readout
+   branch's figure.
+
+   The worst samples of CI's draw at tt were 3 and 11 (65.0 and 66.7 ps). In sample 3 the bench held
+   the adder's plate at VDD/2, where the first stage sat at 0.53 V instead of about 0.9 V. With the
+   diluted loop pair its tap comparator sat at 1.41 V and gave 75.4 ps, because that comparator's trip
+   was 52.8 mV above VDD/2. The bench now finds each compared plate's trip by halving a 200 mV
+   interval twelve times, to where the first stage sits at VDD/2 as the replica's does, and holds it
+   there. noise_sum refuses a search that ran to either end or a first stage left more than 20 mV
+   off. The bench also took the VCTL covariance between the taps and the adder from the taps'
+   spectrum alone, which made the VCTL part negative, and so zero, in samples whose comparators
+   differ in their sensitivity to VCTL. It now uses the geometric mean of the two spectra.
+
+   Over CI's draw (seeds 1 to 20) the estimate now runs from 46.6 to 57.3 ps at tt, with sample 3
+   the largest (``noise`` with ``--samples 20``, before the VBN capacitance). A second draw with
+   seeds 101 to 120 (scratch copies of the noise deck at tt, with the VBN capacitance) gave 47.0 to
+   55.4 ps, mean 50.4 ps. The project row noise_mismatch holds every sample of the mismatch bench at most 75 ps.
