@@ -206,25 +206,11 @@ xreadn2 READS Q_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xoutp OUT READ_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 fF in about 0.2 ns
 xoutn OUT READ_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 100 fF in about 0.2 ns
 
-* bias decoupling, 8 pF on VBN and 2 pF on VBC
-* The readout branch carries the bias reference's noise on VBN through its whole ramp, so VBN gets
-* four times the capacitance, which narrows that noise's band.
+* bias decoupling, about 2 pF each
 xdcn0 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn1 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn2 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcn3 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn4 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn5 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn6 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn7 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn8 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn9 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn10 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn11 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn12 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn13 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn14 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
-xdcn15 VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 0.82 V
 xdcc0 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V
 xdcc1 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V
 xdcc2 VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 pF at 1.05 V

@@ -58,7 +58,7 @@ xsu VDD O1 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 * compensation
 * VCTL carries the replica's flicker noise up to the loop bandwidth. Noise slower than the 100 ns
 * between the taps' trips and the adder's trip largely cancels in the output, faster noise does not,
-* so 35 pF and the diluted pair put the loop well below 1 MHz.
+* so 46 pF and the diluted pair put the loop well below 1 MHz.
 xcc0 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 xcc1 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 xcc2 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
@@ -71,5 +71,9 @@ xcc8 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 xcc9 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 xcc10 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 xcc11 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc12 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc13 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc14 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
+xcc15 VSS VCTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2.9 pF
 
 .ends hesfir_cmpbias

@@ -652,15 +652,21 @@ Noise over mismatch samples
    VCTL's flicker noise moves the taps' trips and the adder's trip together. The part slower than the
    100 ns between them largely cancels in the output, and the part between that and the loop's
    bandwidth (about 2 MHz at ss) does not, which made the VCTL part 31.4 ps at ss. The loop now has
-   35 pF on VCTL and its input pair takes 2 of 18 shares of the tail, which puts its bandwidth at
-   0.16 to 0.43 MHz (``loop``; phase margin 80.5 deg at worst, start-up 3.86 us at worst). The adder
-   has twelve slices and 8 pF on VBN. The nominal estimate is now 50.7, 58.5 and 45.3 ps at tt, ss and
-   ff (``noise``, ``signoff sim``). Four replica copies would have cut VCTL further but cost 8.4 uA
-   each at tt. A replica starved source of twice the width and length gave a trip 0.65 V off on the
-   first-stage output, and one of four unit devices in series and parallel moved it by 0.13 V, so
-   the replica keeps the exact copy. Sixteen and twenty slices gave 59.2 and 59.3 ps at ss against
-   59.5 with twelve, because each slice's input capacitance carries its own noise into the readout
-   branch's figure.
+   46 pF on VCTL and its input pair takes 2 of 18 shares of the tail, which puts its bandwidth at
+   0.12 to 0.33 MHz (``loop``; phase margin 81.8 deg at worst, start-up 4.51 us at worst), and the
+   adder has twelve slices. The nominal estimate is now 51.8, 59.3 and 46.3 ps at tt, ss and ff
+   (``noise``, ``signoff sim``).
+
+   Several other steps were tried and not kept. Four replica copies would have cut VCTL further but
+   cost 8.4 uA each at tt. A replica starved source of twice the width and length put the first
+   stage's output 0.65 V off at the trip, and one made of four unit devices in series and parallel
+   moved it by 0.13 V, so the replica keeps the exact copy. Sixteen and twenty slices gave 59.2 and
+   59.3 ps at ss against 59.5 with twelve (scratch decks), because each slice's input capacitance
+   carries its own noise into the readout branch's figure. 6 pF more on VBN in the adder took the
+   readout branch's part from 34.0 to 32.5 ps at ss, but VBN then recovered so slowly between periods
+   that step_return rose from 4.4 to 14.9 ps at tt (``step`` through ``signoff sim``, with and
+   without it). Twice the first stage's band capacitance gave 58.3 ps at ss, but d_A rose from 6.8
+   to 8.9 ns at ss and the adder's branch gains there spread by 0.4 % (``addblk``).
 
    The worst samples of CI's draw at tt were 3 and 11 (65.0 and 66.7 ps). In sample 3 the bench held
    the adder's plate at VDD/2, where the first stage sat at 0.53 V instead of about 0.9 V. With the
@@ -672,7 +678,7 @@ Noise over mismatch samples
    spectrum alone, which made the VCTL part negative, and so zero, in samples whose comparators
    differ in their sensitivity to VCTL. It now uses the geometric mean of the two spectra.
 
-   Over CI's draw (seeds 1 to 20) the estimate now runs from 46.6 to 57.3 ps at tt, with sample 3
-   the largest (``noise`` with ``--samples 20``, before the VBN capacitance). A second draw with
+   Over CI's draw (seeds 1 to 20) the estimate ran from 46.6 to 57.3 ps at tt, with sample 3 the
+   largest (``noise`` with ``--samples 20``, 35 pF on VCTL). A second draw with
    seeds 101 to 120 (scratch copies of the noise deck at tt, with the VBN capacitance) gave 47.0 to
    55.4 ps, mean 50.4 ps. The project row noise_mismatch holds every sample of the mismatch bench at most 75 ps.
