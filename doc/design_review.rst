@@ -378,3 +378,45 @@ The linearity work that followed these findings, item by item:
        convergence and make crossings were run again, and the datasheet's figures and plots come
        from the CI run of 92175fc, whose sign-off left only pending rows open.
      - ``model``, ``make convergence``, ``make crossings``, ``make datasheet``
+
+A later review of the built filter found the margins thinnest on the noise over mismatch, the
+supply current and the systematic gain. What was done, part by part:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Part
+     - What was done
+     - Run
+   * - Find which devices' mismatch moves the noise estimate
+     - A .noise breakdown by device put VCTL's noise in the replica's starved source and the
+       adder comparator's in its slices' starved sources. The worst mismatch samples had a
+       comparator held off its own trip, where its first stage is flat (Design failures, "Noise
+       over mismatch samples").
+     - scratch .noise decks at tt and ss; ``noise`` with ``--samples 20``
+   * - Nominal noise at most 60 ps at every corner, largest CI sample at most 70 ps at tt, no
+       supply current given back
+     - Twelve adder slices, 46 pF on VCTL and a diluted loop pair; the bench holds each compared
+       plate at its own trip and takes the VCTL cross spectrum from both comparators.
+     - ``noise`` at tt, ss and ff; ``mm`` in CI
+   * - A second draw of our own seed
+     - Seeds 101 to 120 of the noise deck at tt (Design failures, "Noise over mismatch samples").
+     - scratch copies of ``noise``
+   * - A project row on the per-sample noise estimate
+     - noise_mismatch holds every mismatch sample at most 75 ps.
+     - ``mm`` in the spec check
+   * - Supply current at most 234 uA at tt, and the current of each block
+     - The adder's slices are switched off by the trip latch from the trip to the precharge
+       (Design failures, "Adder comparator current after the trip"). The supply bench feeds each
+       block through its own 0 V source and checks that the parts add up to the total.
+     - ``supply``
+   * - Systematic gain within 1 % of nominal
+     - Traced with block runs to the charge the readout and capture enables take from VBC through
+       the drawn cells' cascode gate wiring; the adder's input-branch enables, which switch at the
+       same edge, now hand VBC that charge (Design failures, "Tap gains below nominal").
+     - ``gain`` at tt, ss and ff
+   * - The capture charge figure
+     - ``trcap`` takes every input of the figure on one plate after the bias has settled (Design
+       failures, "Capture charge error on the extracted core").
+     - ``trcap``, ``make crossings``
