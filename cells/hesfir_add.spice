@@ -59,6 +59,10 @@ xpre PLATE PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8
 * triode, and its cascode gates take about as much from VBC. The bias lines take
 * some 100 ns to recover, which alone moved the gain from 0.70 to 0.76. So xcomp
 * soaks up the source charge as OFF falls, and xkick supplies the gate charge as ON rises.
+* INEN is also the taps' readout enable. The drawn tap cells take about 120 fC from VBC at
+* that edge and 190 fC at the capture enable 25 ns before it, through the wiring on their
+* cascode gates, which left every tap gain about 2 % low. So xkick also hands VBC about
+* 230 fC over the four branches at tt, just before the capture window opens.
 
 * input branch 0
 xgate0p ON0_N T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on the tap lines
@@ -67,7 +71,7 @@ xgate0n ON0_N T0 GATE0S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xgate0m GATE0S INEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the tap lines
 xsteer0 VDD VSS ON0_N D0 PLATE hesfir_add_steer
 xen0 VDD VSS VBC INEN CG0 OFF0 ON0 hesfir_add_enable
-xkick0 CG0 ON0 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
+xkick0 CG0 ON0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, the branch's gate charge and a quarter of the tap cells'
 xcomp0 OFF0 VBN OFF0 VSS sky130_fd_pr__nfet_01v8 w=1.54 l=4 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ charge of 7 unit sources
 xu0a VSS VBN CG0 D0 hesfir_add_unit
 xu0b VSS VBN CG0 D0 hesfir_add_unit
@@ -84,7 +88,7 @@ xgate1n ON1_N T1 GATE1S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xgate1m GATE1S INEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the tap lines
 xsteer1 VDD VSS ON1_N D1 PLATE hesfir_add_steer
 xen1 VDD VSS VBC INEN CG1 OFF1 ON1 hesfir_add_enable
-xkick1 CG1 ON1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
+xkick1 CG1 ON1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, the branch's gate charge and a quarter of the tap cells'
 xcomp1 OFF1 VBN OFF1 VSS sky130_fd_pr__nfet_01v8 w=1.54 l=4 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ charge of 7 unit sources
 xu1a VSS VBN CG1 D1 hesfir_add_unit
 xu1b VSS VBN CG1 D1 hesfir_add_unit
@@ -101,7 +105,7 @@ xgate2n ON2_N T2 GATE2S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xgate2m GATE2S INEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the tap lines
 xsteer2 VDD VSS ON2_N D2 PLATE hesfir_add_steer
 xen2 VDD VSS VBC INEN CG2 OFF2 ON2 hesfir_add_enable
-xkick2 CG2 ON2 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
+xkick2 CG2 ON2 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, the branch's gate charge and a quarter of the tap cells'
 xcomp2 OFF2 VBN OFF2 VSS sky130_fd_pr__nfet_01v8 w=1.54 l=4 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ charge of 7 unit sources
 xu2a VSS VBN CG2 D2 hesfir_add_unit
 xu2b VSS VBN CG2 D2 hesfir_add_unit
@@ -118,7 +122,7 @@ xgate3n ON3_N T3 GATE3S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xgate3m GATE3S INEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the tap lines
 xsteer3 VDD VSS ON3_N D3 PLATE hesfir_add_steer
 xen3 VDD VSS VBC INEN CG3 OFF3 ON3 hesfir_add_enable
-xkick3 CG3 ON3 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
+xkick3 CG3 ON3 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1 $ 105 fF, the branch's gate charge and a quarter of the tap cells'
 xcomp3 OFF3 VBN OFF3 VSS sky130_fd_pr__nfet_01v8 w=1.54 l=4 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ charge of 7 unit sources
 xu3a VSS VBN CG3 D3 hesfir_add_unit
 xu3b VSS VBN CG3 D3 hesfir_add_unit

@@ -409,8 +409,13 @@ Output offset at the long-ramp crossing
 Cascode bias step between capture and readout
    ``trcap`` reads VBC 2.92 mV higher at the start of readout than at the start of capture at tt
    (``signoff sim``, schematic), and 1.4 to 3.8 mV at the crossings, against the 0.5 mV budget. VBN
-   moves by under 0.1 mV. The tap gain errors stay within 1.9 % at every crossing. The cause is not
-   traced yet.
+   moves by under 0.1 mV. The tap gain errors stay within 1.9 % at every crossing.
+
+   The tap cell's compensation hands each enable's charge back at the disable edges, so one cell
+   takes about 22 fC from VBC at the capture disable and 51 fC at the readout disable (schematic,
+   ideal lines, tt), and the bias cell recovers over about 100 ns, still during the next capture.
+   A scratch copy of ``trcap`` (tt, schematic) with ideal current pulses handing that charge back at
+   both disable edges read 0.34 mV.
 
 Capture charge error on the extracted core
    ``trcap`` gave a capture charge error of 7.31 fC at tt and 5.1 to 9.3 fC at the crossings on the
@@ -549,6 +554,99 @@ Tap gains lower with the readout enable at the phase 1 edge
    the CI run of 92175fc the taps' mean error over the 20 samples was -1.5 to -3.4 %, so the mean
    less three sample standard deviations reached -6.14 and -6.52 % on taps 2 and 3, outside 6 % on
    the side that signoff does not judge. It stands on the pending list until the kick is mended.
+
+Tap gains low from the drawn tap cell's enable charge
+   The tap cell's enable compensation was sized on its schematic, where each enable takes under
+   2 fC from VBC. The drawn cell's cascode gate nets carry wiring that the schematic does not have
+   (in the extraction 13.8 fF from CGA to CGB, 15.9 fF from CGB to RG and 13.0 fF from RG to VSS),
+   and the enable's transmission gate charges it from VBC. We put one block at a time on ideal VBN
+   and VBC sources and integrated their currents after each edge (scratch deck, tt, extracted
+   core). One drawn tap cell takes 55 fC from VBC at the capture enable, 21 fC at the readout enable,
+   38 fC at the capture disable and 56 fC at the readout disable (40, 38, 15 and 56 fC with three
+   capture units, whose idle fourth gate keeps RG's wiring to CGB at VSS). Its schematic takes 2, 2,
+   22 and 51 fC. The adder's input branches take under 2 fC at either edge, and no block moves more
+   than 2 fC on VBN, which follows VBC through the bias cell's reference cascode. So the four taps
+   take about 190 fC from VBC 25 ns before the phase 1 edge and 120 fC at it.
+
+   The loss is in the tap registers. In the corner sequence at tt (``gain``, ``signoff sim``,
+   extracted core) the tap lines give a = 0.2960, 0.3932, 0.3925 and 0.2942, 1.3 to 2.0 % low,
+   while each b_k/a_k is within 0.5 % of 0.7, and one tap cell with an idle adder reads
+   a4 = 0.3989 (``trgain``, tt). So neither the capture against the readout current at the plate's
+   voltages nor the capture charge (offset_ns -0.074 ns) accounts for it. A scratch deck made from
+   the model bench's block deck, with the four tap cells on one plate each, the adder and the bias
+   at the CI's settings, gave a 1.3 to 1.8 % low at tt. Ideal current pulses into VBC in that deck
+   showed which edges matter:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Charge handed to VBC
+        - Tap gains a
+      * - none
+        - 1.3 to 1.8 % low
+      * - 85 fC at the readout enable
+        - 0.7 to 1.1 % low
+      * - 200 fC at the capture enable
+        - 0.3 to 0.6 % low
+      * - 120 fC at the readout enable and 222 fC at the readout disable
+        - 0.2 to 0.4 % low
+      * - 250 fC at the readout enable
+        - 0.2 % low to 0.05 % high
+
+   VBC recovers over about 100 ns, so charge handed over at the phase 1 edge stands in for the
+   capture enable's as well. hesfir_tr is drawn and stays as it is. The adder's input branches are
+   enabled by the same net, so their kick capacitors are now 105 fF (7.1 um square) instead of
+   28 fF, and the four branches hand VBC 231 fC at the phase 1 edge at tt, 179 fC at ss and 264 fC
+   at ff (the scratch deck on ideal lines at each corner's bias). The kick gives C(VDD - VBC), so it
+   grows from ss to ff while the tap cells' charge stays within about 10 %. A 117 fF capacitor
+   (7.5 um) gave b0 = 0.2121 at ff, 0.99 % high, and was reduced. The figures below are from
+   ``gain`` at each corner (``signoff sim``, extracted core). Those before the change at ss and ff
+   are from the CI run of 92175fc.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - b0
+        - b1
+        - b2
+        - b3
+        - fit_rms_ps
+      * - tt
+        - 0.2111 (0.2068 before)
+        - 0.2806 (0.2746)
+        - 0.2794 (0.2733)
+        - 0.2104 (0.2059)
+        - 20.1 (20.5)
+      * - ss
+        - 0.2100 (0.2056)
+        - 0.2789 (0.2729)
+        - 0.2789 (0.2730)
+        - 0.2097 (0.2052)
+        - 36.2 (35.0)
+      * - ff
+        - 0.2117 (0.2073)
+        - 0.2808 (0.2747)
+        - 0.2787 (0.2725)
+        - 0.2099 (0.2052)
+        - 29.5 (31.5)
+
+   Every tap is within 0.8 % of nominal. The tap registers give a within 1.0 %, and the adder's
+   branch gains b_k/a_k rose to 0.2 to 0.9 % above 0.7 at tt and ff. ``addblk``, where the adder
+   alone takes the whole kick, moved from g0 = 0.6961 to 0.7011 and gsum from 2.7941 to 2.8068 at
+   tt (``signoff sim``, and a scratch copy of its run with the old capacitors). The supply row
+   reads 246.3 uA at tt (``supply``, ``signoff sim``) against 244.6 uA in the CI run of 92175fc,
+   because every ON edge now charges a larger capacitor.
+
+   VBC still rises through the capture window: ``gain`` reads it 16.3 mV higher at the readout edge
+   than at the capture start at tt, 14.7 mV at ss and 11.7 mV at ff (13.1 mV at tt before), and VBN
+   8.4 mV lower at tt. Most of that is likely the recovery from the readout disable's 222 fC at the
+   phase 3 edge. In the scratch deck, 308 fC at the readout enable and 222 fC at
+   the readout disable held VBC within 2 mV over the capture and the tap gains within 0.3 %. A MOS
+   capacitor on VBC switched by OFF in each branch would hand over the second, but with the larger
+   kick it needs it cost 4.7 uA of the adder's supply at tt (ideal lines) and spreads more over the
+   corners, so it is not built. The tap cell's own compensation should count its wiring when its
+   layout is next changed.
 
 Model agreement with edges at the ramps' starts
    With the branch edges moved to the phase edges, the model bench's impulse agreed with the whole
