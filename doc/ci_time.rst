@@ -185,11 +185,13 @@ counted too early"), which the linearity work on the enable edges addresses.
 Measured
 --------
 
-The CI run of 92175fc (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores, nothing
-else running) took 3,143 s of wall time and 18,012 CPU-seconds of user time (124 s of system
-time). The spec check of signoff/hesfir.toml took 2,389 s and its planted faults 695 s, most of it
-the adder fault's model bench at tt; signoff/hesfir_tr.toml took under a minute. ngspice's own
-analysis times in that run, summed by bench from the run folders' logs:
+The CI run of 077693e (.ci/run in a fresh clone with an empty HOME, this machine's 8 cores) took
+6,573 s of wall time and 27,931 CPU-seconds of user time (121 s of system time). It
+shared the machine with other work for most of its length (``make crossings`` two at a time, two
+whole-filter ``gain`` runs and, niced, ``make convergence``), about twelve busy processes on eight
+cores, so its CPU-seconds are inflated against a run alone: the corner sequence took 2,208 CPU-seconds
+at tt against 1,019 in the CI run of 92175fc on the same deck length. ngspice's own analysis
+times in that run, summed by bench from the run folders' logs:
 
 .. list-table::
    :header-rows: 1
@@ -199,26 +201,25 @@ analysis times in that run, summed by bench from the run folders' logs:
      - CPU-seconds
    * - mm (whole filter)
      - 20 samples at tt
-     - 9,212 for the whole-filter runs (394 to 530 a sample), and the noise decks
+     - 20,554 for the whole-filter runs, and the noise decks, which now also search each
+       compared plate's trip
    * - corner sequence (gain, step, dcgain, tout, gain_linearity)
      - tt, ss, ff
-     - 1,019, 1,125 and 995
-   * - model
+     - 2,208, 2,366, 2,251
+   * - model (block decks)
      - tt, ss, ff
-     - 813, 799 and 770, and about as much again for the adder fault at tt
+     - 943, 963, 915
    * - supply (controller as transistors)
      - tt
-     - 661
+     - 1,061
    * - notchtr
      - tt
-     - 459
+     - 892
    * - prodtest
      - tt
-     - 444
+     - 705
 
-The mismatch bench is half of the run. The corner sequence grew from 22 to 27 periods for the
-gain_linearity row and took about 250 CPU-seconds a corner more than in the CI run of a19ffa0
-(698, 701 and 790). The run is 1.5 times the 12,000-second budget and would take about 150
-minutes on 2 cores, so it would not land there, and the budget stays on the pending list. The CI
-run of a19ffa0, on the version before the linearity work, took 17,185 CPU-seconds and 3,059 s;
-that of 3f74e95, before the corner sequence, 20,167 CPU-seconds and 4,070 s.
+We estimate, without having measured it, that the run alone would take about as much as the CI run
+of 92175fc on the same deck lengths, 18,012 CPU-seconds and 3,143 s, plus the noise decks' trip
+search (about 25 CPU-seconds a sample). That is 1.5 times the 12,000-second budget and about 150
+minutes on 2 cores, so it would not land there, and the budget stays on the pending list.

@@ -278,7 +278,7 @@ names the bench that made the figure, and the Netlist column says what it simula
 
 The mismatch rows give the upper 3-sigma bound of the tap-gain error over seeded samples at tt
 (the mean plus three sample standard deviations, as the sign-off judges it); the lower bound in the
-CI run of 92175fc is -4.73, -5.14, -6.14 and -6.52 % on taps 0 to 3, on the pending list. The
+CI run of 077693e is -2.57, -3.48, -2.89 and -4.35 % on taps 0 to 3. The
 pattern row gives the worst sample. The noise rows are estimates from .noise of each time register and
 comparator, divided by the slope at the trip point and summed root-sum-square, because ngspice has
 no periodic noise analysis. A stretch row gates nothing. A row marked pending is not met yet or

@@ -414,7 +414,7 @@ supply current and the systematic gain. What was done, part by part:
    * - Systematic gain within 1 % of nominal
      - Traced with block runs to the charge the readout and capture enables take from VBC through
        the drawn cells' cascode gate wiring; the adder's input-branch enables, which switch at the
-       same edge, now hand VBC that charge (Design failures, "Tap gains below nominal").
+       same edge, now hand VBC that charge (Design failures, "Tap gains low from the drawn tap cell's enable charge").
      - ``gain`` at tt, ss and ff
    * - The capture charge figure
      - ``trcap`` takes every input of the figure on one plate after the bias has settled (Design

@@ -608,7 +608,9 @@ Tap gains lower with the readout enable at the phase 1 edge
    tap cell were sized to cancel at tt and do not. The mismatch samples carry the same offset: in
    the CI run of 92175fc the taps' mean error over the 20 samples was -1.5 to -3.4 %, so the mean
    less three sample standard deviations reached -6.14 and -6.52 % on taps 2 and 3, outside 6 % on
-   the side that signoff does not judge. It stands on the pending list until the kick is mended.
+   the side that signoff does not judge. The charge is now handed back (see "Tap gains low from the
+   drawn tap cell's enable charge"), and in the CI run of 077693e the mean less three standard
+   deviations is -2.57, -3.48, -2.89 and -4.35 % on taps 0 to 3.
 
 Tap gains low from the drawn tap cell's enable charge
    The tap cell's enable compensation was sized on its schematic, where each enable takes under

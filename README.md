@@ -29,14 +29,14 @@ that take turns on them (1, 2, 4 and 4 plates for taps 0 to 3). The plate of slo
 x[n] in phase 1 of period n and is read onto T_k in phase 2 of period n + k, so no sample is passed
 along a delay line and the plates of a tap differ only by their capacitors and switches. The adder
 integrates T0..T3 in phase 2 and reads out from the phase 3 edge, so OUT is a pulse of width
-O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run of 92175fc,
-extracted core: 16.37 ns at tt, 17.21 ns at ss, 11.01 ns at ff).
+O + sum b_k x[n-k], where O is a fixed width (the step bench's zero-input width in the CI run of 077693e,
+extracted core: 18.05 ns at tt, 18.77 ns at ss, 13.29 ns at ff).
 
 | Cell | File | Function |
 |---|---|---|
 | hesfir_tr | cells/hesfir_tr.spice | z^-1 multiplier cell: capture branch of 3 or 4 units, readout branch of 10 units, both steered with a dump, comparator, first plate |
 | hesfir_plate | cells/hesfir_plate.spice | pool plate: 1 pF MIM, precharge, its own capture and readout steering NMOS, sense switch onto the comparator input |
-| hesfir_add | cells/hesfir_add.spice | time adder: 2 pF MIM, four input branches of 7 units, readout branch of 10 units, comparator |
+| hesfir_add | cells/hesfir_add.spice | time adder: 2 pF MIM, four input branches of 7 units, readout branch of 10 units, comparator of twelve first-stage slices switched off from the trip to the precharge |
 | hesfir_cmpbias | cells/hesfir_cmpbias.spice | replica of the comparators' first stage, error amplifier against a resistor divider, VCTL |
 | hesfir_bias | cells/hesfir_bias.spice | cascode NMOS mirror from IREF: VBN and VBC |
 | hesfir_tout | cells/hesfir_tout.spice | 4:1 selection of T0..T3 and a driver into 2 pF |
@@ -119,69 +119,85 @@ tighter.
 
 ## Results
 
-Every row of the specification with its figures at tt, ss and ff, from the CI run of 92175fc
+Every row of the specification with its figures at tt, ss and ff, from the CI run of 077693e
 (.ci/run in a fresh clone with an empty HOME; its time is in CI time under doc/). The figures come
 from the extracted core (hesfir_tr) with the other cells' schematics, from the bench named in the
 Run column; the model rows come from the model fitted to that corner's block runs. Rows at typical
 alone (supply, notch, logic, flow, production test) have one figure. The noise rows are estimates
 from .noise, as the specification asks. Everything not met is listed, with its figure and reason,
 in `signoff/pending`. The transient settings were shown to converge on the extracted core (`make
-convergence`, doc/convergence.rst, on this version): every judged figure of the corner sequence at tt
-and ss moves by at most 12.9 ps at settings four times tighter, and the model's block deck by at most
-4.2 ps.
+convergence`, doc/convergence.rst) on the version of the linearity work, where every judged figure
+of the corner sequence at tt and ss moved by at most 12.9 ps at settings four times tighter and the
+model's block deck by at most 4.2 ps. It has not been rerun since the adder's slices and kick
+capacitors and the trip-point loop changed, and that rerun stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run | Verdict |
 |---|---|---|---|---|---|---|
-| tap0_gain | 0.2016 to 0.2184 | 0.2068 | 0.2056 | 0.2073 | gain | met |
-| tap1_gain | 0.2688 to 0.2912 | 0.2746 | 0.2729 | 0.2747 | gain | met |
-| tap2_gain | 0.2688 to 0.2912 | 0.2733 | 0.2730 | 0.2725 | gain | met |
-| tap3_gain | 0.2016 to 0.2184 | 0.2059 | 0.2052 | 0.2052 | gain | met |
-| tap0_mismatch | at most 6% | 1.704 |  |  | mm | met |
-| tap1_mismatch | at most 6% | 0.09531 |  |  | mm | met |
-| tap2_mismatch | at most 6% | 1.280 |  |  | mm | met above, -6.14 below (pending) |
-| tap3_mismatch | at most 6% | -0.2039 |  |  | mm | met above, -6.52 below (pending) |
-| step_y0 | 13.0 to 15.0 ns | 13.70 | 13.88 | 13.63 | step | met |
-| step_y1 | 14.4 to 16.4 ns | 14.99 | 15.22 | 14.90 | step | met |
-| step_y2 | 14.4 to 16.4 ns | 15.00 | 15.22 | 14.90 | step | met |
-| step_y3 | 13.0 to 15.0 ns | 13.63 | 13.89 | 13.53 | step | met |
-| noise | at most 80 ps | 54.56 | 67.19 | 47.25 | noise | met |
-| noise_stretch | at most 40 ps | 54.56 | 67.19 | 47.25 | noise | missed (stretch) |
-| supply_current | at most 260 uA | 244.6 |  |  | supply | met |
-| tout_width | at most 0.2 ns | 0.01397 | 0.1803 | 0.05263 | tout | met |
-| notch_transistors | at least 25 dB | 53.06 |  |  | notchtr | met |
-| dc_gain | 0.9408 to 1.0192 | 0.9600 | 0.9608 | 0.9581 | dcgain | met |
-| loop_phase_margin | at least 45 deg | 80.56 | 69.51 | 84.34 | loop | met |
-| loop_startup | at most 20 us | 1.930 | 1.568 | 2.450 | startup | met |
-| model_notch | at least 30 dB | 60.16 | 57.31 | 57.65 | model | met |
-| model_agreement | at most 0.3 ns | 0.07077 | 0.04929 | 0.09597 | model | met |
-| sndr | at least 40 dB | 45.16 | 44.40 | 45.10 | model | met (stretch) |
+| tap0_gain | 0.2016 to 0.2184 | 0.2110 | 0.2099 | 0.2116 | gain | met |
+| tap1_gain | 0.2688 to 0.2912 | 0.2804 | 0.2788 | 0.2807 | gain | met |
+| tap2_gain | 0.2688 to 0.2912 | 0.2792 | 0.2788 | 0.2786 | gain | met |
+| tap3_gain | 0.2016 to 0.2184 | 0.2104 | 0.2096 | 0.2098 | gain | met |
+| tap0_mismatch | at most 6% | 3.801 |  |  | mm | met |
+| tap1_mismatch | at most 6% | 2.507 |  |  | mm | met |
+| tap2_mismatch | at most 6% | 2.945 |  |  | mm | met |
+| tap3_mismatch | at most 6% | 2.271 |  |  | mm | met |
+| step_y0 | 13.0 to 15.0 ns | 14.04 | 14.21 | 13.98 | step | met |
+| step_y1 | 14.4 to 16.4 ns | 15.36 | 15.58 | 15.29 | step | met |
+| step_y2 | 14.4 to 16.4 ns | 15.37 | 15.58 | 15.29 | step | met |
+| step_y3 | 13.0 to 15.0 ns | 13.97 | 14.22 | 13.88 | step | met |
+| noise | at most 80 ps | 51.74 | 59.28 | 46.26 | noise | met |
+| noise_stretch | at most 40 ps | 51.74 | 59.28 | 46.26 | noise | missed (stretch) |
+| supply_current | at most 260 uA | 231.6 |  |  | supply | met |
+| tout_width | at most 0.2 ns | 0.01397 | 0.1803 | 0.05266 | tout | met |
+| notch_transistors | at least 25 dB | 53.08 |  |  | notchtr | met |
+| dc_gain | 0.9408 to 1.0192 | 0.9816 | 0.9821 | 0.9804 | dcgain | met |
+| loop_phase_margin | at least 45 deg | 84.91 | 81.80 | 87.50 | loop | met |
+| loop_startup | at most 20 us | 4.340 | 4.420 | 4.510 | startup | met |
+| model_notch | at least 30 dB | 66.95 | 57.44 | 64.60 | model | met |
+| model_agreement | at most 0.3 ns | 0.06102 | 0.05086 | 0.07217 | model | met |
+| sndr | at least 40 dB | 47.94 | 44.24 | 48.27 | model | met (stretch) |
 | logic_bench | at most 0 | 0 |  |  | ctrlsim | met |
 | logic_reset | at most 0 | 0 |  |  | ctrlsim | met |
 | flow_violations | at most 0 | 0 |  |  | flow | met |
 | flow_setup | at least 0 ns | 0.7398 |  |  | flow | met |
 | flow_hold | at least 0 ns | 0.1065 |  |  | flow | met |
-| pattern_mismatch | at most 80 ps | 88.66 |  |  | mm | missed (pending) |
-| step_return | at most 20 ps | 4.250 | 1.520 | 4.630 | step | met |
-| gain_linearity | at most 60 ps | 20.51 | 35.02 | 31.52 | gain | met |
-| prodtest_b0 | 0.2016 to 0.2184 | 0.2065 |  |  | prodtest | met |
-| prodtest_b1 | 0.2688 to 0.2912 | 0.2756 |  |  | prodtest | met |
-| prodtest_b2 | 0.2688 to 0.2912 | 0.2753 |  |  | prodtest | met |
-| prodtest_b3 | 0.2016 to 0.2184 | 0.2066 |  |  | prodtest | met |
-| model_notch_tt | at least 30 dB | 60.16 |  |  | model | met |
+| pattern_mismatch | at most 80 ps | 103.6 |  |  | mm | missed (pending) |
+| noise_mismatch | at most 75 ps | 57.00 |  |  | mm | met |
+| step_return | at most 20 ps | 2.900 | 2.650 | 4.410 | step | met |
+| gain_linearity | at most 60 ps | 20.30 | 36.99 | 29.23 | gain | met |
+| prodtest_b0 | 0.2016 to 0.2184 | 0.2105 |  |  | prodtest | met |
+| prodtest_b1 | 0.2688 to 0.2912 | 0.2809 |  |  | prodtest | met |
+| prodtest_b2 | 0.2688 to 0.2912 | 0.2806 |  |  | prodtest | met |
+| prodtest_b3 | 0.2016 to 0.2184 | 0.2106 |  |  | prodtest | met |
+| model_notch_tt | at least 30 dB | 66.95 |  |  | model | met |
 
-step_return, gain_linearity, pattern_mismatch, model_notch_tt and the prodtest rows are the
-project's own. The gain, step, dcgain, tout and gain_linearity rows come from one run of the corner
-sequence a corner; gain_linearity is the rms of its outputs about the least-squares taps and
-offset, over inputs from 0 to 40 ns at most 5 ns apart. The tap mismatch figure is the mean plus
+step_return, gain_linearity, noise_mismatch, pattern_mismatch, model_notch_tt and the prodtest
+rows are the project's own. The gain, step, dcgain, tout and gain_linearity rows come from one run of
+the corner sequence a corner; gain_linearity is the rms of its outputs about the least-squares taps
+and offset, over inputs from 0 to 40 ns at most 5 ns apart. The tap mismatch figure is the mean plus
 three sample standard deviations of the tap's gain error over the 20 samples, as signoff judges it
-against the specification's row, whose locked limit is a bound above. Read as a bound on the error's size, it is
-missed below: the mean less three reaches -4.73, -5.14, -6.14 and -6.52 % on taps 0 to 3, because
-the taps now sit 1.3 to 2.7 % below nominal at every corner (the gain rows), and this stands in
-`signoff/pending` as tap_mismatch_below. pattern_mismatch takes, in each sample, the rms of the
-output widths over the four pool slots at 0 and at 40 ns input, the larger of the two
-root-sum-square with that sample's noise estimate: 8.4 to 25.0 ps at zero input and 15.0 to
-69.5 ps at 40 ns, with noise estimates of 50.0 to 66.7 ps, so 5 of the 20 exceed 80 ps (worst
-88.7 ps, sample 4).
+against the specification's row, whose locked limit is a bound above. The mean less three sample
+standard deviations is -2.57, -3.48, -2.89 and -4.35 % on taps 0 to 3, so the error's size is
+within 6 % on both sides. noise_mismatch is each sample's noise estimate at 40 ns input, with every
+compared plate held at its own trip: 46.9 to 57.0 ps. pattern_mismatch takes, in each sample, the rms
+of the output widths over the four pool slots at 0 and at 40 ns input, the larger of the two
+root-sum-square with that sample's noise estimate: 3.9 to 19.8 ps at zero input and 10.2 to 92.3 ps
+at 40 ns, so 8 of the 20 exceed 80 ps (worst 103.6 ps, sample 17).
+
+Current of each block at tt, from the same run's `supply` bench (whole filter, 20 ns input held,
+every block fed from the one supply through its own 0 V source, average over periods 5 to 8):
+
+| Block | Current at tt (uA) |
+|---|---|
+| hesfir_bias (unit mirrors for VBN and VBC) | 19.29 |
+| hesfir_cmpbias (divider, replica and error amplifier) | 13.43 |
+| four hesfir_tr tap cells with their pool plates | 105.59 |
+| hesfir_add | 56.46 |
+| hesfir_tout (disabled) | 0.0002 |
+| input gate and readout buffers | 2.34 |
+| controller (standard cells as transistors) | 24.40 |
+| IREF (10 uA source with its 10 Mohm) | 10.10 |
+| total (supply_current row) | 231.60 |
 
 ## Drawn core
 
