@@ -781,4 +781,14 @@ Noise over mismatch samples
    Over CI's draw (seeds 1 to 20) the estimate ran from 46.6 to 57.3 ps at tt, with sample 3 the
    largest (``noise`` with ``--samples 20``, 35 pF on VCTL). A second draw with
    seeds 101 to 120 (scratch copies of the noise deck at tt, with the VBN capacitance) gave 47.0 to
-   55.4 ps, mean 50.4 ps. The project row noise_mismatch holds every sample of the mismatch bench at most 75 ps.
+   55.4 ps, mean 50.4 ps (that draw still had the 6 pF on VBN that was not kept). The project row
+   noise_mismatch holds every sample of the mismatch bench at most 75 ps, and in the CI run of 077693e
+   (``mm``, extracted core) the samples ran from 46.9 to 57.0 ps.
+
+Pattern at 40 ns input after the margin changes
+   In the CI run of 077693e the pattern over the four pool slots at 40 ns input reached 10.2 to
+   92.3 ps over the mismatch samples (``mm``, extracted core), against 15.0 to 69.5 ps in the CI run
+   of 92175fc, and 8 of the 20 samples exceed the pattern row's 80 ps against 5 before. Between the
+   two runs the adder's slices, its input-branch kick capacitors and the trip-point loop changed,
+   and the tap gains moved from 1.3 to 2.7 % low to within 0.8 % of nominal. Which of these widened
+   the plates' spread is not traced yet, and the row stays on the pending list.
