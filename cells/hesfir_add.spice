@@ -154,7 +154,8 @@ xurj VSS VBN CGR DR hesfir_add_unit
 
 * comparator first stage, twelve slices in parallel
 * The plate crosses the trip at only about 8 V/us, so the first stage's noise is shared out
-* over twelve slices. They draw current only while the plate is near the trip and untripped. Each slice copies the tap comparator's first stage exactly, which keeps
+* over twelve slices. They draw current only while the plate is near the trip and untripped.
+* Each slice copies the tap comparator's first stage exactly, which keeps
 * the trip point on the one replica that sets VCTL.
 xslicea VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice
 xsliceb VDD VSS VCTL PLATE O1 Q_N hesfir_add_slice

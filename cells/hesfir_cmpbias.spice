@@ -24,7 +24,7 @@ xtc tail VBC tails VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.
 
 * input pair and current steal
 * The pair gets only 2 of 18 equal shares of the tail and the rest goes to VDD,
-* so its transconductance is low and a moderate capacitor sets the loop bandwidth.
+* so its transconductance is low and the compensation capacitor below sets a slow loop.
 * The steal sits on mid, not O1, to keep the replica output lightly loaded.
 xia ead O1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long: headroom at 0.81 V common mode, low DIBL offset
 xib VCTL mid tail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xia
