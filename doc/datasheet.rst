@@ -19,7 +19,9 @@ tap pulse runs from the readout edge to the trip, so it gets shorter as the inpu
 integrates the four tap pulses through branches of 7 units and reads out the same way, which
 turns the sum the right way up again. A replica-inverter loop holds every comparator's trip point
 at VDD/2. Because every gain is a ratio of identical unit devices on one plate and one bias, the
-coefficients do not move with process, supply, temperature or the capacitor's value.
+coefficients move little across the specified corners. The width O is a small difference of the
+adder's and the taps' ramp times and comparator delays, and it moves with the corner far more than
+the coefficients do.
 
 Block diagram
 -------------
@@ -129,6 +131,11 @@ The results below are simulated at three corners:
      - 1.98 V
      - 85 C
      - low
+
+The filter is specified at the tt, ss and ff process corners, each crossed with the supply and
+temperature range above. It fails at the skewed corner with slow NMOS and fast PMOS at 1.62 V and
+-40 C. There the adder's ramp time and comparator delay come down to about 2.8 times those of the
+taps, so O collapses and the outputs near zero input are compressed.
 
 Timing
 ------

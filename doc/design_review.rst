@@ -346,6 +346,12 @@ it, or with the work that is still to come.
        that no tap has two plates on a node and each tap one capture select from period 7 on, and
        the whole schedule again from period 11. On the controller before the change they gave 162
        and 405 failures.
+   * - 18
+     - At slow NMOS and fast PMOS, 1.62 V and -40 C, O collapses and outputs near zero input are
+       compressed.
+     - open
+     - The datasheet names this corner as failing.
+     - A whole-filter run at this corner, not a project bench.
 
 The linearity work that followed these findings, item by item:
 

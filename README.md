@@ -10,7 +10,9 @@ on input pulses of 0 to 40 ns, from 1.62 to 1.98 V and -40 to 85 C, with zeros a
 VDD, an input pulse discharges it through a weighted cascode NMOS branch, and a readout ramp through
 a reference branch runs until an inverter comparator trips at VDD/2. The comparators' trip point is
 held at VDD/2 by a replica-inverter loop. Gains are ratios of identical unit devices on one plate
-and one bias, so they do not depend on process, supply, temperature or the capacitor's value.
+and one bias, so they move little across the specified corners. The fixed output width O (below) is
+a small difference of the adder's and the taps' ramp times and comparator delays, and it moves with
+the corner far more than the gains do.
 
 ## Block diagram
 
