@@ -37,9 +37,11 @@ test: ctrl
 convergence: all
 	python3 scripts/convergence.py
 
-# the drawn core, rebuilt every time because it takes a second
+# the drawn core, rebuilt every time because it takes a second, then its implant enclosure,
+# which signoff's drc does not report
 layout:
 	$(PYTHON_EXE) layout/hesfir_tr.py
+	$(PYTHON_EXE) layout/implants.py build/layout/hesfir_tr.gds hesfir_tr
 
 # doc/layout.png from the GDS
 layout-plot:

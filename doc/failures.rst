@@ -369,6 +369,14 @@ Narrow nwell over a row of small PMOS
    an nwell 0.82 um tall, 0.2 um around the diffusion. The well now reaches 0.25 um above the row,
    which makes every group's well at least 0.87 um tall.
 
+Implant short of the strip before a tap
+   Where a group's tap stands after a strip, the tap's implant began 0.2 um before the tap, 0.1 um
+   from the strip, so the strip kept 0.1 um of its own implant against the 0.125 um of nsd.5a and
+   psd.5a (13 N and 1 P diffusion edges, layout/implants.py on the earlier GDS). signoff's drc did
+   not report them: the kit's KLayout deck has no such rule, and Magic's rules work on its own
+   diffusion types, with no implant layer. The two implants now meet halfway in the 0.3 um gap, and
+   `make layout` checks both rules. The extracted netlist did not change.
+
 First plate read long against the pool plates
    On the first extraction the core's first plate node carried 60 fF against the pool plates'
    10 fF estimate, and the trgain readout of a 30 ns input on that plate came out 1.7 ns long

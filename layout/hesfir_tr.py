@@ -305,8 +305,10 @@ class Drawing:
         y0, y1 = -deepest - 0.125, 0.125
         main = db.Region(box(left - margin_left, y0, right + margin_right, y1))
         tap_region = db.Region()
+        # A tap inside a group stands STRIP_GAP after a strip, so the implants meet halfway:
+        # both diffusions keep 0.15 um of their own implant, over the 0.125 um the kit asks.
         for tap_x in taps:
-            start = left - margin_left if tap_x == left else tap_x - 0.2
+            start = left - margin_left if tap_x == left else tap_x - STRIP_GAP / 2
             tap_region.insert(box(start, y0, tap_x + 0.61, y1))
         own, other = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
         self.region(own, main - tap_region)

@@ -210,6 +210,10 @@ each terminal. The 14 branch units are interleaved in the row (capture units at 
 between two shorted dummies, and the first plate's MIM sits above the channel over the plate's own
 devices, with the comparator next to them. Every port, including the pool buses DC, DR, SENSE, CP and
 RP, is labelled on its track. The same function draws the plate for a later hesfir_plate cell.
+`make layout` then checks that nsdm and psdm enclose every diffusion and tap by 0.125 um (the kit's
+rules nsd.5a and psd.5a, `layout/implants.py`). signoff's drc does not report these: the kit's
+KLayout deck has no such rule, and Magic's rules work on its own diffusion types, with no implant
+layer.
 
 ![hesfir_tr](doc/layout.png)
 
@@ -290,7 +294,7 @@ runs the same script as the `flow` bench.
 |---|---|
 | cells/ | hand-written SPICE, one block a file, and the top level |
 | rtl/ | the controller in SystemVerilog |
-| layout/ | the drawn core's klayout.db script |
+| layout/ | the drawn core's klayout.db script and its implant enclosure check |
 | model/ | the behavioural model (model/hesfir.py) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and script for the controller |
 | benches/ | ngspice decks; the whole-filter decks are written by scripts/make_benches.py from benches/sequences.py, and benches/figures.py turns their output widths into figures |
